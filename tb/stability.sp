@@ -33,18 +33,13 @@ iload vout 0 {iload}
 
 .control
 save v(divider_tap) i(vprobe) v(vout) v(vin) v(xdut.xzero.chain_gate)
-+ @n.xdut.xamplifier.xmfb.nsg13_lv_pmos[gm]
 op
 let vout_op_v = v(vout)
 let chain_vsg_v = v(vin) - v(xdut.xzero.chain_gate)
 let sink_vd_v = v(xdut.xzero.chain_gate)
-
-* output mirror ratio 4 (272/68) times the fb device
-let gm_us = 4e6*@n.xdut.xamplifier.xmfb.nsg13_lv_pmos[gm]
 echo "vout_op_v = $&vout_op_v"
 echo "chain_vsg_v = $&chain_vsg_v"
 echo "sink_vd_v = $&sink_vd_v"
-echo "gm_us = $&gm_us"
 
 * Tian: voltage injection, then current injection
 alter vprobe acmag=1

@@ -10,7 +10,7 @@ TAU = 2e-6
 
 def grid(start_us, stop_us):
     # whole nanoseconds, so that samples fall exactly on the edges
-    return numpy.arange(start_us * 1000, stop_us * 1000, 50) / 1e9
+    return numpy.arange(start_us * 1000, stop_us * 1000 + 1, 50) / 1e9
 
 
 def bump(time, start, height):
@@ -34,18 +34,37 @@ def write_step(folder, time, vout):
 def test_dip_and_rise(tmp_path, measure):
     time = grid(0, 300)
     write_step(tmp_path, time, step_response(time))
-    results = measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6")
+    results = measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6")
 
     # dip is measured from the unloaded level, rise from the loaded one
     assert results["undershoot_mv"] == pytest.approx(5 + 25, abs=0.01)
     assert results["overshoot_mv"] == pytest.approx(12, abs=0.01)
 
 
+def test_operating_point_and_its_hold(tmp_path, measure):
+    time = grid(0, 300)
+    write_step(tmp_path, time, step_response(time))
+    results = measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6")
+    assert results["vout_op_v"] == pytest.approx(1.2, abs=1e-9)
+    assert results["op_drift_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("drift", [3e-3, -4e-3], ids=["rising", "falling"])
+def test_drift_before_first_edge(tmp_path, measure, drift):
+    # the level moves away from the operating point and half-way back before the edge
+    time = grid(0, 300)
+    vout = step_response(time) + numpy.interp(time, [0, 8e-6, 20e-6], [0, drift, drift / 2])
+    write_step(tmp_path, time, vout)
+    results = measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6")
+    assert results["vout_op_v"] == pytest.approx(1.2, abs=1e-9)
+    assert results["op_drift_mv"] == pytest.approx(abs(drift) * 1e3, abs=1e-6)
+
+
 def test_mirrored_response_reads_small(tmp_path, measure):
     time = grid(0, 300)
     vout = 2.4 - step_response(time)
     write_step(tmp_path, time, vout)
-    results = measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6")
+    results = measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6")
     assert results["undershoot_mv"] == pytest.approx(0, abs=0.01)
     assert results["overshoot_mv"] == pytest.approx(0, abs=0.01)
 
@@ -53,7 +72,7 @@ def test_mirrored_response_reads_small(tmp_path, measure):
 def test_settled_level_is_time_weighted(tmp_path, measure):
     # dense samples sit on the high half of the window before each edge
     time = numpy.concatenate(
-        [numpy.arange(0, 17500, 500), numpy.arange(17500, 140000, 10), numpy.arange(140000, 300000, 500)]
+        [numpy.arange(0, 17500, 500), numpy.arange(17500, 140000, 10), numpy.arange(140000, 300001, 500)]
     ) / 1e9
     vout = numpy.full(time.size, 1.2)
     ramp = (time >= 15e-6) & (time <= UP)
@@ -61,7 +80,7 @@ def test_settled_level_is_time_weighted(tmp_path, measure):
     vout[(time > UP) & (time <= DOWN)] = 1.17
     vout[time > DOWN] = 1.21
     write_step(tmp_path, time, vout)
-    results = measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6")
+    results = measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6")
 
     # ramp 1.200 -> 1.210 over the window averages 1.205 by time
     assert results["undershoot_mv"] == pytest.approx(1.205e3 - 1.17e3, abs=0.05)
@@ -71,25 +90,50 @@ def test_settled_level_is_time_weighted(tmp_path, measure):
 def test_swapped_edges_fail(tmp_path):
     time = grid(0, 300)
     write_step(tmp_path, time, step_response(time))
-    assert_failure(run_measure(tmp_path, "loadstep", "--up", "150e-6", "--down", "20e-6"), "must come before")
+    assert_failure(run_measure(tmp_path, "loadstep", "--up", "150e-6", "--down", "20e-6", "--stop", "300e-6"), "must come before")
 
 
 def test_data_ending_before_down_step_fails(tmp_path):
     time = grid(0, 140)
     write_step(tmp_path, time, step_response(time))
-    assert_failure(run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6"), "before the down step")
+    assert_failure(
+        run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6"),
+        "short of the stop time",
+    )
+
+
+def test_data_ending_just_after_down_step_fails(tmp_path):
+    # two samples past the down step used to pass as a whole record
+    time = grid(0, 150.1)
+    write_step(tmp_path, time, step_response(time))
+    assert_failure(
+        run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6"),
+        "data ends at 0.0001501 s, short of the stop time 0.0003 s",
+    )
+
+
+def test_stop_before_down_step_fails(tmp_path):
+    time = grid(0, 300)
+    write_step(tmp_path, time, step_response(time))
+    assert_failure(
+        run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "100e-6"),
+        "must come before the stop time",
+    )
 
 
 def test_data_starting_late_fails(tmp_path):
     time = grid(16, 300)
     write_step(tmp_path, time, step_response(time))
-    assert_failure(run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6"), "outside the data")
+    assert_failure(
+        run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6"),
+        "not at the operating point",
+    )
 
 
 def test_missing_vout_fails(tmp_path):
     time = grid(0, 300)
     write_table(tmp_path / "loadstep.dat", {"time": time, "v(vout)": step_response(time)})
-    assert_failure(run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6"), "missing vectors vout")
+    assert_failure(run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6"), "missing vectors vout")
 
 
 @pytest.mark.parametrize(
@@ -109,8 +153,8 @@ def test_damaged_file_fails(tmp_path, damage, message):
     path = tmp_path / "loadstep.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(damage(lines)) + "\n")
-    assert_failure(run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6"), message)
+    assert_failure(run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6"), message)
 
 
 def test_missing_file_fails(tmp_path):
-    assert_failure(run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6"), "file not found")
+    assert_failure(run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6"), "file not found")

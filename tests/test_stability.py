@@ -215,3 +215,36 @@ def test_ngspice_two_pole_deck(tmp_path, measure):
     assert 50 < phase_margin < 60
     assert results["pm_deg"] == pytest.approx(phase_margin, abs=1.0)
     assert results["crossover_hz"] == pytest.approx(crossover, rel=0.01)
+
+
+def shaped_loop(phase_at_crossings):
+    """Loop gain with three unity crossings: down at 1 kHz, up at 10^3.9 Hz, down at 10^(5 + 1/30) Hz.
+
+    Magnitude (dB) and phase are piecewise linear in log frequency, with their bends on grid
+    points and the phase flat around each crossing, so each margin is 180 plus that phase.
+    """
+    log_frequency = numpy.log10(FREQUENCY)
+    magnitude_db = numpy.interp(log_frequency, [0, 3, 3.5, 4.3, 4.8, 5.5, 8], [60, 0, -10, 10, 10, -20, -100])
+    first, middle, last = phase_at_crossings
+    phase_deg = numpy.interp(
+        log_frequency,
+        [0, 2, 3.3, 3.7, 4.1, 4.5, 5.4, 8],
+        [0, first, first, middle, middle, last, last, last - 60],
+    )
+    return 10 ** (magnitude_db / 20) * numpy.exp(1j * numpy.radians(phase_deg))
+
+
+@pytest.mark.parametrize(
+    "phases, margin, crossover",
+    [
+        ((-120, -100, -150), 30, 10 ** (5 + 1 / 30)),
+        ((-150, -100, -120), 30, 1e3),
+        ((-120, -155, -130), 25, 10**3.9),
+    ],
+    ids=["worst_last", "worst_first", "worst_middle"],
+)
+def test_several_crossings_take_the_worst(tmp_path, measure, phases, margin, crossover):
+    write_loop(tmp_path / "tian.dat", unilateral(shaped_loop(phases)))
+    results = measure(tmp_path, "stability")
+    assert results["pm_deg"] == pytest.approx(margin, abs=0.01)
+    assert results["crossover_hz"] == pytest.approx(crossover, rel=1e-4)

@@ -3,7 +3,8 @@ import pytest
 
 from conftest import assert_failure, run_measure, write_table
 
-ALL_CASES = "main,light_esr_low,light_esr_high,late_vref,vin_ramp"
+CASE_NAMES = ("main", "light_esr_low", "light_esr_high", "late_vref", "vin_ramp")
+ALL_CASES = ",".join(f"{case}=300e-6" for case in CASE_NAMES)
 TAU = 20e-6
 BUMP_PEAK = 0.08 + 1.2 * (1 - numpy.exp(-188 / 20))
 
@@ -34,7 +35,7 @@ def write_case(folder, case, time, vout, iin, en=None):
 
 def write_all(folder, peaks, highest_vout_case):
     time = grid(300)
-    for case in ALL_CASES.split(","):
+    for case in CASE_NAMES:
         vout = rc_rise(time)
         if case == highest_vout_case:
             vout = vout + numpy.interp(time, [0, 199e-6, 200e-6, 201e-6], [0, 0, 0.08, 0])
@@ -44,7 +45,7 @@ def write_all(folder, peaks, highest_vout_case):
 def test_rc_settling(tmp_path, measure):
     time = grid(300)
     write_case(tmp_path, "main", time, rc_rise(time), inrush(time, 0.03))
-    results = measure(tmp_path, "startup", "--cases", "main")
+    results = measure(tmp_path, "startup", "--cases", "main=300e-6")
 
     # 1.2 (1 - exp(-t / tau)) reaches 1.176 after tau ln(50); the rise starts 1.5 us after en crosses
     assert results["settle_us"] == pytest.approx(1.5 + 20 * numpy.log(50), abs=0.02)
@@ -59,7 +60,7 @@ def test_settling_counts_the_last_entry(tmp_path, measure):
     # up through the band to 1.25 V at 22 us, back down into it at 27.2 us
     vout = numpy.interp(time, [0, 12e-6, 22e-6, 32e-6], [0, 0, 1.25, 1.2])
     write_case(tmp_path, "main", time, vout, inrush(time, 0.03))
-    results = measure(tmp_path, "startup", "--cases", "main")
+    results = measure(tmp_path, "startup", "--cases", "main=300e-6")
     assert results["settle_us"] == pytest.approx(27.2 - 10.5, abs=0.01)
     assert results["vout_peak_v"] == pytest.approx(1.25, abs=1e-6)
 
@@ -69,7 +70,7 @@ def test_settling_from_below_after_undershoot(tmp_path, measure):
     # in the band at 20 us, out below it from 30 us, back at 1.176 V at 43.6 us
     vout = numpy.interp(time, [0, 10e-6, 20e-6, 30e-6, 40e-6, 50e-6], [0, 0, 1.2, 1.15, 1.16, 1.2])
     write_case(tmp_path, "main", time, vout, inrush(time, 0.03))
-    results = measure(tmp_path, "startup", "--cases", "main")
+    results = measure(tmp_path, "startup", "--cases", "main=300e-6")
     assert results["settle_us"] == pytest.approx(40 + 10 * 0.016 / 0.04 - 10.5, abs=0.01)
 
 
@@ -97,7 +98,7 @@ def test_worst_inrush_from_main_case(tmp_path, measure):
 
 
 def test_vout_peak_from_main_over_others(tmp_path, measure):
-    peaks = {case: 0.02 for case in ALL_CASES.split(",")}
+    peaks = {case: 0.02 for case in CASE_NAMES}
     write_all(tmp_path, peaks, "main")
     results = measure(tmp_path, "startup", "--cases", ALL_CASES)
     assert results["vout_peak_v"] == pytest.approx(BUMP_PEAK, abs=1e-6)
@@ -111,7 +112,7 @@ def test_final_level_is_time_weighted(tmp_path, measure):
     # last 10 us: 1.19 V for 5 us sparsely sampled, then 1.21 V densely sampled
     vout[time >= 290e-6] = numpy.where(time[time >= 290e-6] < 295e-6, 1.19, 1.21)
     write_case(tmp_path, "vin_ramp", time, vout, inrush(time, 0.01))
-    results = measure(tmp_path, "startup", "--cases", "vin_ramp")
+    results = measure(tmp_path, "startup", "--cases", "vin_ramp=300e-6")
     assert results["vin_ramp_vout_final_v"] == pytest.approx(1.2, abs=2e-4)
 
 
@@ -119,46 +120,46 @@ def test_unlisted_case_is_not_read(tmp_path, measure):
     time = grid(300)
     write_case(tmp_path, "main", time, rc_rise(time), inrush(time, 0.03))
     (tmp_path / "startup_late_vref.dat").write_text("garbage\n")
-    results = measure(tmp_path, "startup", "--cases", "main")
+    results = measure(tmp_path, "startup", "--cases", "main=300e-6")
     assert "late_vref_vout_peak_v" not in results
 
 
 def test_listed_missing_case_fails(tmp_path):
     time = grid(300)
     write_case(tmp_path, "main", time, rc_rise(time), inrush(time, 0.03))
-    assert_failure(run_measure(tmp_path, "startup", "--cases", "main,late_vref"), "startup_late_vref.dat: file not found")
+    assert_failure(run_measure(tmp_path, "startup", "--cases", "main=300e-6,late_vref=300e-6"), "startup_late_vref.dat: file not found")
 
 
 def test_unknown_case_fails(tmp_path):
     time = grid(300)
     write_case(tmp_path, "main", time, rc_rise(time), inrush(time, 0.03))
-    assert_failure(run_measure(tmp_path, "startup", "--cases", "main,late_ref"), "unknown start-up cases late_ref")
+    assert_failure(run_measure(tmp_path, "startup", "--cases", "main=300e-6,late_ref=300e-6"), "unknown start-up cases late_ref")
 
 
 def test_never_settling_fails(tmp_path):
     time = grid(300)
     vout = rc_rise(time) + 0.05 * numpy.sin(2 * numpy.pi * time / 7e-6)
     write_case(tmp_path, "main", time, vout, inrush(time, 0.03))
-    assert_failure(run_measure(tmp_path, "startup", "--cases", "main"), "never settles")
+    assert_failure(run_measure(tmp_path, "startup", "--cases", "main=300e-6"), "never settles")
 
 
 def test_slow_rise_outside_band_at_end_fails(tmp_path):
     time = grid(60)
     write_case(tmp_path, "main", time, rc_rise(time), inrush(time, 0.03))
-    assert_failure(run_measure(tmp_path, "startup", "--cases", "main"), "never settles")
+    assert_failure(run_measure(tmp_path, "startup", "--cases", "main=60e-6"), "never settles")
 
 
 def test_enable_never_rising_fails(tmp_path):
     time = grid(300)
     write_case(tmp_path, "main", time, rc_rise(time), inrush(time, 0.03), en=numpy.full(time.size, 0.4))
-    assert_failure(run_measure(tmp_path, "startup", "--cases", "main"), "en never rises")
+    assert_failure(run_measure(tmp_path, "startup", "--cases", "main=300e-6"), "en never rises")
 
 
 def test_columns_found_by_name(tmp_path, measure):
     time = grid(300)
     columns = {"time": time, "en": enable_edge(time), "iin": inrush(time, 0.03), "vout": rc_rise(time)}
     write_table(tmp_path / "startup_main.dat", columns)
-    results = measure(tmp_path, "startup", "--cases", "main")
+    results = measure(tmp_path, "startup", "--cases", "main=300e-6")
     assert results["iin_peak_ma"] == pytest.approx(30, abs=1e-6)
     assert results["settle_us"] == pytest.approx(1.5 + 20 * numpy.log(50), abs=0.02)
 
@@ -166,7 +167,7 @@ def test_columns_found_by_name(tmp_path, measure):
 def test_missing_column_fails(tmp_path):
     time = grid(300)
     write_table(tmp_path / "startup_main.dat", {"time": time, "vout": rc_rise(time), "en": enable_edge(time)})
-    assert_failure(run_measure(tmp_path, "startup", "--cases", "main"), "missing vectors iin")
+    assert_failure(run_measure(tmp_path, "startup", "--cases", "main=300e-6"), "missing vectors iin")
 
 
 @pytest.mark.parametrize(
@@ -186,4 +187,38 @@ def test_damaged_file_fails(tmp_path, damage, message):
     path = tmp_path / "startup_light_esr_high.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(damage(lines)) + "\n")
-    assert_failure(run_measure(tmp_path, "startup", "--cases", "light_esr_high"), message)
+    assert_failure(run_measure(tmp_path, "startup", "--cases", "light_esr_high=300e-6"), message)
+
+
+def test_late_reference_file_ending_early_fails(tmp_path):
+    # a late-reference run that stops at 300 us never sees VREF arrive at 210 us plus the ramp
+    time = grid(300)
+    write_case(tmp_path, "late_vref", time, rc_rise(time), inrush(time, 0.03))
+    assert_failure(
+        run_measure(tmp_path, "startup", "--cases", "late_vref=450e-6"), "short of the stop time 0.00045 s"
+    )
+
+
+def test_one_short_case_among_many_fails(tmp_path):
+    write_all(tmp_path, {case: 0.02 for case in CASE_NAMES}, "main")
+    time = grid(250)
+    write_case(tmp_path, "vin_ramp", time, rc_rise(time), inrush(time, 0.01))
+    assert_failure(run_measure(tmp_path, "startup", "--cases", ALL_CASES), "startup_vin_ramp.dat: data ends")
+
+
+def test_file_reaching_its_stop_is_read(tmp_path, measure):
+    time = grid(450)
+    write_case(tmp_path, "late_vref", time, rc_rise(time), inrush(time, 0.03))
+    results = measure(tmp_path, "startup", "--cases", "late_vref=450e-6")
+    assert results["late_vref_iin_peak_ma"] == pytest.approx(30, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "cases, message",
+    [("main", "has no stop time"), ("main=soon", "is not a number"), ("main=-3e-4", "not positive"), ("", "no start-up")],
+    ids=["no_stop", "word", "negative", "empty"],
+)
+def test_bad_case_list_fails(tmp_path, cases, message):
+    time = grid(300)
+    write_case(tmp_path, "main", time, rc_rise(time), inrush(time, 0.03))
+    assert_failure(run_measure(tmp_path, "startup", "--cases", cases), message)

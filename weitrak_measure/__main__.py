@@ -17,8 +17,9 @@ def parse_arguments(arguments):
     step = commands.add_parser("loadstep", help="undershoot and overshoot from loadstep.dat")
     step.add_argument("--up", type=float, required=True, help="time of the rising load edge, s")
     step.add_argument("--down", type=float, required=True, help="time of the falling load edge, s")
+    step.add_argument("--stop", type=float, required=True, help="stop time of the transient, s")
     start = commands.add_parser("startup", help="start-up figures from startup_<case>.dat")
-    start.add_argument("--cases", required=True, help="comma-separated case names")
+    start.add_argument("--cases", required=True, help="comma-separated CASE=STOP pairs, STOP in s")
     return parser.parse_args(arguments)
 
 
@@ -31,10 +32,9 @@ def run(arguments):
         if "gain_margin_db" not in results:
             print("gain_margin_db: loop gain phase does not reach -180 deg within the sweep", file=sys.stderr)
     elif arguments.command == "loadstep":
-        results = loadstep.measure(os.path.join(folder, "loadstep.dat"), arguments.up, arguments.down)
+        results = loadstep.measure(os.path.join(folder, "loadstep.dat"), arguments.up, arguments.down, arguments.stop)
     else:
-        cases = [case.strip() for case in arguments.cases.split(",") if case.strip()]
-        results = startup.measure(folder, cases)
+        results = startup.measure(folder, startup.parse_cases(arguments.cases))
 
     for name, value in results.items():
         if not math.isfinite(value):

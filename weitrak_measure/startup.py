@@ -3,6 +3,7 @@ import os
 import numpy
 
 from . import MeasureError
+from .loadstep import check_stop
 from .table import crossing_times, read_table, window_mean
 
 CASES = ("main", "light_esr_low", "light_esr_high", "late_vref", "vin_ramp")
@@ -43,6 +44,25 @@ def settling_time(table, label):
     return settled_time - enable_time
 
 
+def parse_cases(text):
+    """CASE=STOP pairs, comma-separated, into a dict from case to its stop time in s."""
+    cases = {}
+    for item in text.split(","):
+        if not item.strip():
+            continue
+        name, separator, stop = item.partition("=")
+        name = name.strip()
+        if not separator:
+            raise MeasureError(f"start-up case {name} has no stop time (write {name}=STOP)")
+        try:
+            cases[name] = float(stop)
+        except ValueError:
+            raise MeasureError(f"start-up case {name}: stop time {stop!r} is not a number") from None
+        if not cases[name] > 0:
+            raise MeasureError(f"start-up case {name}: stop time {stop} is not positive")
+    return cases
+
+
 def measure(folder, cases):
     if not cases:
         raise MeasureError("no start-up cases given")
@@ -50,9 +70,10 @@ def measure(folder, cases):
     if unknown:
         raise MeasureError(f"unknown start-up cases {', '.join(unknown)}; known: {', '.join(CASES)}")
     tables = {}
-    for case in cases:
+    for case, stop in cases.items():
         path = os.path.join(folder, f"startup_{case}.dat")
         tables[case] = read_table(path, ("time", "vout", "iin", "en"))
+        check_stop(path, tables[case]["time"], stop)
 
     results = {}
     if "main" in tables:
