@@ -42,12 +42,12 @@ C {lab_pin.sym} 1120 -550 0 1 {name=l15 lab=VIN}
 C {lab_pin.sym} 1120 -520 0 1 {name=l16 lab=ibias_amp}
 T {2 uA diode, unit of the tail mirror} 1140 -620 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -550 0 0 {name=Mcascode_source l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -550 0 0 {name=Mcascode_source l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1330 -550 0 0 {name=l17 lab=ibias_amp}
 C {lab_pin.sym} 1370 -580 0 1 {name=l18 lab=VIN}
 C {lab_pin.sym} 1370 -550 0 1 {name=l19 lab=VIN}
 C {lab_pin.sym} 1370 -520 0 1 {name=l20 lab=cascode_bias}
-T {half unit, 1 uA into the replica} 1390 -620 0 0 0.15 0.15 {}
+T {one unit, 2 uA into the replica} 1390 -620 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1650 -550 0 0 {name=Mdisable l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1630 -550 0 0 {name=l21 lab=en_on}
@@ -82,16 +82,16 @@ N 320 -200 520 -200 {lab=drain_ref}
 N 520 -270 520 -200 {lab=drain_ref}
 N 20 -270 20 120 {lab=drain_fb}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -100 0 0 {name=Mcascode_out l=1u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=14.84p ad=10.64p ps=86.12u pd=57.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -100 0 0 {name=Mcascode_out l=1u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=25.48p ad=21.28p ps=143.6u pd=115u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -320 -100 0 0 {name=l37 lab=cascode_bias}
 C {lab_pin.sym} -280 -130 0 1 {name=l38 lab=gate}
 C {lab_pin.sym} -280 -100 0 1 {name=l39 lab=GND}
 C {lab_pin.sym} -280 -70 0 1 {name=l40 lab=sink_out}
-T {hv, takes the gate swing off Msink_out} -260 -60 0 0 0.15 0.15 {}
+T {hv, takes the gate swing off Msink_out, wide to run near weak inversion with 0.1 V across it} -260 -60 0 0 0.15 0.15 {}
 N -280 -520 -280 -130 {lab=gate}
 N -280 -70 -280 120 {lab=sink_out}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=Mcascode_mirror l=1u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=14.84p ad=10.64p ps=86.12u pd=57.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=Mcascode_mirror l=1u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=25.48p ad=21.28p ps=143.6u pd=115u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 -100 0 0 {name=l41 lab=cascode_bias}
 C {lab_pin.sym} 820 -130 0 1 {name=l42 lab=mirror}
 C {lab_pin.sym} 820 -100 0 1 {name=l43 lab=GND}
@@ -100,21 +100,18 @@ T {matches Mcascode_out} 840 -60 0 0 0.15 0.15 {}
 N 820 -520 820 -130 {lab=mirror}
 N 820 -70 820 120 {lab=sink_mirror}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -300 0 0 {name=Mcascode_diode l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -300 0 0 {name=Mcascode_diode l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1330 -300 0 0 {name=l45 lab=cascode_bias}
 C {lab_pin.sym} 1370 -330 0 1 {name=l46 lab=cascode_bias}
 C {lab_pin.sym} 1370 -300 0 1 {name=l47 lab=GND}
 C {lab_pin.sym} 1370 -270 0 1 {name=l48 lab=cascode_foot}
-T {1/28 of the cascodes for equal density} 1390 -260 0 0 0.15 0.15 {}
+T {1/14 of a cascode at 1/14 of its current, equal density} 1390 -260 0 0 0.15 0.15 {}
 N 1370 -520 1370 -330 {lab=cascode_bias}
 N 1370 -270 1370 -130 {lab=cascode_foot}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -100 0 0 {name=Mcascode_foot l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1330 -100 0 0 {name=l49 lab=cascode_foot}
-C {lab_pin.sym} 1370 -130 0 1 {name=l50 lab=cascode_foot}
-C {lab_pin.sym} 1370 -100 0 1 {name=l51 lab=GND}
+C {sg13g2_pr/rppd.sym} 1370 -100 0 0 {name=Rcascode_foot w=0.5e-6 l=30e-6 b=7 m=1 model=rppd body=GND spiceprefix=X}
 C {lab_pin.sym} 1370 -70 0 1 {name=l52 lab=GND}
-T {density of Mload_fb, so the sink drains sit at the load VGS for exact B} 1390 -60 0 0 0.15 0.15 {}
+T {125 kohm of rppd, the bias core's kind, so the sinks sit near 7 UT at every corner} 1390 -120 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 150 0 0 {name=Msink_out l=2u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X as=33.4p ad=30.4p ps=186.7u pd=166.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -320 150 0 0 {name=l53 lab=drain_fb}

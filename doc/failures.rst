@@ -71,3 +71,13 @@ At fast_hot and 3.6 V the input current peaked at 65.9 mA, 2 us after run rose, 
 - A quicker bias filter for the tracking zero, and an ss device of 1.0 or 1.05 times Mfb (scratch runs only). The peak stayed between 63.6 and 65.6 mA.
 
 Fix: the amplifier sees the ramp through an 800 kohm rppd and one of the four ramp capacitor units, which leaves the ramp's slope unchanged but starts it from zero slope. The peak is now 45.5 mA at fast_hot and 3.6 V, and the start-up time at slow_cold and 1.5 V grew from 121 us to 127 us (signoff sim startup at the three corners). A second discharge switch empties the filter capacitor when run falls, so a short EN pulse cannot restart from a charged ss.
+
+Output cascode in triode at 1.5 V and cold
+------------------------------------------
+
+At slow_cold and 1.5 V the gate falls to 0.246 V for 33 mA (20 mA of load and the ramp's charging current). The cascode replica held the output sink's drain at the load's gate-source voltage, 0.27 V at -40 C, so the sink's drain sat 0.024 V below the gate, the output cascode was in triode and the amplifier's gain fell to 33 dB (scratch runs of the closed regulator at 20 and 33 mA). Fix: the replica now stands on a 125 kohm rppd foot instead of an lv diode. The bias current is PTAT over rppd, so the sink drains sit at about 7 UT (0.15 V at slow_cold, 0.23 V at fast_hot), and the cascodes are twice as wide to run near weak inversion. At 33 mA and 1.5 V the gain is 55.7 dB (slow_cold), 56.0 dB (typical) and 56.7 dB (fast_hot), with 0.092 V across the cascode at slow_cold (signoff sim stability at 1.5 V, 20 and 33 mA).
+
+Lower sink drains cost transconductance at slow_cold
+----------------------------------------------------
+
+The sinks now run 0.12 V below the loads' drain voltage at -40 C, and drain-induced barrier lowering in the 2 um lv NMOS takes about 9 % off the 1:4 ratio there. The transconductance at slow_cold fell from 503 uS to 457.5 uS against 500 uS (signoff sim amplifier, slow_cold), while typical and fast_hot give 668.5 uS and 765.6 uS. A sink level of 0.11 V gave 439 uS, and one of 0.134 V gave 449 uS. More tail current would restore it, but the ground current at fast_hot is already above its limit. The row stays open until the loads and sinks are moved to a higher density with a wide-swing cascode on the load side, so that both run at the same drain voltage.

@@ -33,18 +33,16 @@ iload vout 0 {iload}
 
 .control
 save v(divider_tap) i(vprobe) v(vout) v(vin) v(xdut.xzero.chain_gate)
-+ @n.xdut.xamplifier.xmfb.nsg13_lv_pmos[gm]
++ v(xdut.gate) v(amplifier_input) v(xdut.xamplifier.sink_out)
 op
 let vout_op_v = v(vout)
 let chain_vsg_v = v(vin) - v(xdut.xzero.chain_gate)
 let sink_vd_v = v(xdut.xzero.chain_gate)
-
-* output mirror ratio 4 (272/68) times the fb device
-let gm_us = 4e6*@n.xdut.xamplifier.xmfb.nsg13_lv_pmos[gm]
+let cascode_vds_v = v(xdut.gate) - v(xdut.xamplifier.sink_out)
 echo "vout_op_v = $&vout_op_v"
 echo "chain_vsg_v = $&chain_vsg_v"
 echo "sink_vd_v = $&sink_vd_v"
-echo "gm_us = $&gm_us"
+echo "cascode_vds_v = $&cascode_vds_v"
 
 * Tian: voltage injection, then current injection
 alter vprobe acmag=1
@@ -52,6 +50,10 @@ ac dec 20 1 100Meg
 let voltage_injection_node = v(divider_tap)
 let voltage_injection_probe = i(vprobe)
 set voltage_injection_plot = $curplot
+
+* amplifier gain at 1 Hz, gate over its own input, with the pass and zero as its load
+let amplifier_gain_db = db(v(xdut.gate)[0]/v(amplifier_input)[0])
+echo "amplifier_gain_db = $&amplifier_gain_db"
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 20 1 100Meg
