@@ -56,26 +56,26 @@ C {lab_pin.sym} 1670 -550 0 1 {name=l23 lab=VIN}
 C {lab_pin.sym} 1670 -520 0 1 {name=l24 lab=ibias_amp}
 T {minimum switch, holds the mirror off while disabled} 1690 -620 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mfb l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mfb l=0.5u w=120u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=27.3p ad=22.8p ps=153.64u pd=123.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 -300 0 0 {name=l25 lab=fb}
 C {lab_pin.sym} 20 -330 0 1 {name=l26 lab=common_source}
 C {lab_pin.sym} 20 -300 0 1 {name=l27 lab=common_source}
 C {lab_pin.sym} 20 -270 0 1 {name=l28 lab=drain_fb}
-T {20 um2 for offset, weak inversion for gm} -120 -380 0 0 0.15 0.15 {}
+T {deep weak inversion for gm/Id at -40 C, four units of 30 um} -120 -380 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mref l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mref l=0.5u w=120u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=27.3p ad=22.8p ps=153.64u pd=123.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 -300 0 0 {name=l29 lab=VREF}
 C {lab_pin.sym} 320 -330 0 1 {name=l30 lab=common_source}
 C {lab_pin.sym} 320 -300 0 1 {name=l31 lab=common_source}
 C {lab_pin.sym} 320 -270 0 1 {name=l32 lab=drain_ref}
 T {matches Mfb} 240 -380 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=Mss l=0.5u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=12.72p ad=9.12p ps=74.12u pd=49.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=Mss l=0.5u w=150u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=33p ad=28.5p ps=184.4u pd=153.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 -300 0 0 {name=l33 lab=ss}
 C {lab_pin.sym} 520 -330 0 1 {name=l34 lab=common_source}
 C {lab_pin.sym} 520 -300 0 1 {name=l35 lab=common_source}
 C {lab_pin.sym} 520 -270 0 1 {name=l36 lab=drain_ref}
-T {1.2 x Mfb, rests the gate high at ss = fb = 0} 440 -380 0 0 0.15 0.15 {}
+T {1.25 x Mfb in five units, rests the gate high at ss = fb = 0} 440 -380 0 0 0.15 0.15 {}
 N 320 -270 320 -200 {lab=drain_ref}
 N 320 -200 320 120 {lab=drain_ref}
 N 320 -200 520 -200 {lab=drain_ref}

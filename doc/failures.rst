@@ -80,4 +80,16 @@ At slow_cold and 1.5 V the gate falls to 0.246 V for 33 mA (20 mA of load and th
 Lower sink drains cost transconductance at slow_cold
 ----------------------------------------------------
 
-The sinks now run 0.12 V below the loads' drain voltage at -40 C, and drain-induced barrier lowering in the 2 um lv NMOS takes about 9 % off the 1:4 ratio there. The transconductance at slow_cold fell from 503 uS to 457.5 uS against 500 uS (signoff sim amplifier, slow_cold), while typical and fast_hot give 668.5 uS and 765.6 uS. A sink level of 0.11 V gave 439 uS, and one of 0.134 V gave 449 uS. More tail current would restore it, but the ground current at fast_hot is already above its limit. The row stays open until the loads and sinks are moved to a higher density with a wide-swing cascode on the load side, so that both run at the same drain voltage.
+The sinks now run 0.12 V below the loads' drain voltage at -40 C, and drain-induced barrier lowering in the 2 um lv NMOS takes about 9 % off the 1:4 ratio there. The transconductance at slow_cold fell from 503 uS to 457.5 uS against 500 uS (signoff sim amplifier, slow_cold), while typical and fast_hot give 668.5 uS and 765.6 uS. A sink level of 0.11 V gave 439 uS, and one of 0.134 V gave 449 uS. More tail current would restore it, but the ground current at fast_hot is already above its limit. The entry below gives the fix.
+
+Transconductance restored by a wider pair
+-----------------------------------------
+
+Four changes were tried against the 457.5 uS at slow_cold, each on the schematic with everything else as above (signoff sim amplifier, slow_cold):
+
+- Loads and sinks at L = 4 um with their widths unchanged, for less drain-induced barrier lowering: 475.3 uS.
+- Loads and sinks at 80/4 um and 320/4 um, the same W/L at twice the length: 484.8 uS.
+- A wide-swing cascode on the load side, so that the loads' drains sit at the sinks' level, was not built. At fast_hot the loads' gate-source voltage is 0.143 V while the sinks sit at 0.317 V (operating point of the amplifier bench, fast_hot), so no cascode can bring the loads' drains up to the sinks there.
+- A wider input pair, so that it runs deeper in weak inversion (gm/Id was 33 per volt at slow_cold against about 38 at the limit): 497.9 uS at 80 um, 521.8 uS at 120 um and 531.5 uS at 160 um.
+
+Fix: Mfb and Mref are 120/0.5 um, each four units of 30 um, and Mss is five such units (1.25 times Mfb). The transconductance is 521.3 uS at slow_cold, 785.9 uS at typical and 903.9 uS at fast_hot (signoff sim amplifier at the three corners). The crossover rises with it, and the lowest phase margin is 61.7 degrees at slow_cold and 56.7 degrees at fast_hot (signoff sim stability). The ground current at typical is unchanged at 87.3 uA (signoff sim quiescent, typical).
