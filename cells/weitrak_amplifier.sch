@@ -140,18 +140,3 @@ C {lab_pin.sym} 820 120 0 1 {name=l66 lab=sink_mirror}
 C {lab_pin.sym} 820 150 0 1 {name=l67 lab=GND}
 C {lab_pin.sym} 820 180 0 1 {name=l68 lab=GND}
 T {4 x Mload_ref for B = 4} 840 190 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=Cwire_gate model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} -300 370 0 0 {name=l69 lab=gate}
-C {lab_pin.sym} -300 430 0 0 {name=l70 lab=GND}
-T {gate route to the pass device} -260 390 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Cwire_fb model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l71 lab=fb}
-C {lab_pin.sym} 0 430 0 0 {name=l72 lab=GND}
-T {fb route from the divider} 40 390 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=Cwire_supply model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l73 lab=VIN}
-C {lab_pin.sym} 300 430 0 0 {name=l74 lab=GND}
-T {supply bus} 340 390 0 0 0.15 0.15 {}
