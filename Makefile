@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 export PDK = ihp-sg13g2
 
-.PHONY: all schematics netlists typical test clean
+.PHONY: all schematics netlists typical test rules crossings clean
 
 all: netlists typical
 
@@ -42,6 +42,23 @@ test: netlists
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# every run is kept, and the target fails if any row misses or any run gives no value
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_cold_high_supply \
+                    fast_devices_slow_passives slow_devices_fast_passives
+CROSSING_BENCHES := regulation stability loadstep amplifier bias shutdown
+crossings: netlists
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim crossings/weitrak_crossings.toml $$bench --corner $$corner --samples 0 \
+				> build/crossings/$$corner.$$bench.log 2>&1; \
+			echo "$$corner $$bench exit $$?" >> build/crossings/runs.txt; \
+		done; \
+	done
+	@grep -h "^row " build/crossings/*.log | tee build/crossings/rows.txt
+	@! grep -q -E "missed|not measured" build/crossings/rows.txt
 
 clean:
 	rm -rf build
