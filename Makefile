@@ -11,7 +11,7 @@ export PDK = ihp-sg13g2
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 PYTHON_EXE ?= python3
 
-.PHONY: all schematics netlists gds typical test clean
+.PHONY: all schematics netlists gds typical test rules crossings clean
 
 all: netlists typical
 
@@ -37,6 +37,10 @@ build/gds/%.gds: layout/%.py
 	$(PYTHON_EXE) $<
 	@test -s $@ || { echo "no layout for $*"; exit 1; }
 
+# LU.b and the wide-metal spacings, measured apart from the kit's deck
+rules: gds
+	$(PYTHON) -m weitrak_rules $(LAYOUTS)
+
 typical: netlists
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
@@ -46,12 +50,29 @@ typical: netlists
 			|| { echo "$$bench printed no figures"; exit 1; }; \
 	done
 
-test: netlists gds
+test: netlists gds rules
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# every run is kept, and the target fails if any row misses or any run gives no value
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_cold_high_supply \
+                    fast_devices_slow_passives slow_devices_fast_passives
+CROSSING_BENCHES := regulation stability loadstep amplifier bias shutdown
+crossings: netlists
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim crossings/weitrak_crossings.toml $$bench --corner $$corner --samples 0 \
+				> build/crossings/$$corner.$$bench.log 2>&1; \
+			echo "$$corner $$bench exit $$?" >> build/crossings/runs.txt; \
+		done; \
+	done
+	@grep -h "^row " build/crossings/*.log | tee build/crossings/rows.txt
+	@! grep -q -E "missed|not measured" build/crossings/rows.txt
 
 clean:
 	rm -rf build
