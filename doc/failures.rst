@@ -93,3 +93,13 @@ Four changes were tried against the 457.5 uS at slow_cold, each on the schematic
 - A wider input pair, so that it runs deeper in weak inversion (gm/Id was 33 per volt at slow_cold against about 38 at the limit): 497.9 uS at 80 um, 521.8 uS at 120 um and 531.5 uS at 160 um.
 
 Fix: Mfb and Mref are 120/0.5 um, each four units of 30 um, and Mss is five such units (1.25 times Mfb). The transconductance is 521.3 uS at slow_cold, 785.9 uS at typical and 903.9 uS at fast_hot (signoff sim amplifier at the three corners). The crossover rises with it, and the lowest phase margin is 61.7 degrees at slow_cold and 56.7 degrees at fast_hot (signoff sim stability). The ground current at typical is unchanged at 87.3 uA (signoff sim quiescent, typical).
+
+Input pair too far from its n-well tie
+--------------------------------------
+
+The first drawing tied the pair's n-well with one ntap1 column at the left end of the row. The kit's deck found P+ areas of the middle units up to 22 um from it against 20 um (LU.a, signoff run signoff/weitrak_amplifier.toml). The tie is now a 1 um ntap1 strip above the whole row, inside the same n-well, at most 16 um from any P+ area, and the VIN well was moved up to keep 1.8 um of p-well between the two wells.
+
+Start-up operating point failed on the drawn amplifier
+------------------------------------------------------
+
+With the extracted amplifier, the start-up bench's first operating point failed at slow_cold, first at 3.6 V and, after three nodesets, at 1.5 V (signoff sim startup, slow_cold). Gmin and source stepping failed and the transient operating point stopped with a time step too small. In the shut-down state the idle amplifier's nodes rest on leakage alone at -40 C, and the extraction adds nodes (dummies, and the rppd body as a floating net with 17.7 fF to GND), which moved Newton off a path that had converged on the schematic by luck. Removing the floating body net alone also made it converge, but that net is the extraction's. Fix: the bench sets nodesets on the idle amplifier's labelled nets (common_source, cascode_bias, drain_fb, drain_ref, sink_out and sink_mirror at 0 V, mirror at VIN), the values that the converged solution gives within a few millivolts.

@@ -32,6 +32,11 @@ rload vout 0 {rload}
 .nodeset v(xdut.xcore.xenable.vin_low)={vdd*(1-slow_supply)} v(xdut.xcore.xenable.vref_low)={vdd*(1-slow_supply)}
 .nodeset v(xdut.xcore.xbias.ready_b)={vdd*(1-slow_supply)} v(xdut.xcore.xbias.start_b)={vdd*(1-slow_supply)}
 .nodeset v(xdut.xcore.gate)={vdd*(1-slow_supply)} v(xdut.xcore.xbias.nbias)=0 v(vout)=0 v(xdut.fb)=0
+* the idle amplifier's nodes rest on leakage alone; without these guesses the drawn
+* cell's operating point failed at slow_cold
+.nodeset v(xdut.xcore.xamplifier.common_source)=0 v(xdut.xcore.xamplifier.cascode_bias)=0
+.nodeset v(xdut.xcore.xamplifier.mirror)={vdd*(1-slow_supply)} v(xdut.xcore.xamplifier.drain_fb)=0
+.nodeset v(xdut.xcore.xamplifier.drain_ref)=0 v(xdut.xcore.xamplifier.sink_out)=0 v(xdut.xcore.xamplifier.sink_mirror)=0
 
 .control
 set wr_singlescale

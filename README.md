@@ -42,7 +42,7 @@ Weitrak is a low-dropout linear regulator hard macro for the IHP SG13G2 process.
 | weitrak_divider | cells/weitrak_divider.sch | rppd divider, 1.2 V to 0.5 V |
 | weitrak | spice/weitrak.spice | Top cell (hand-written SPICE) |
 
-The schematics of weitrak_enable, weitrak_bias, weitrak_softstart, weitrak_amplifier and weitrak_zero are generated from the device lists in schematics/ by `make schematics` and committed beside their generators. The divider and the pass device are drawn by hand. Netlists are built from the schematics by make and are not committed.
+The schematics of weitrak_enable, weitrak_bias, weitrak_softstart and weitrak_zero are generated from the device lists in schematics/ by `make schematics` and committed beside their generators. The amplifier, the divider and the pass device are drawn by hand. Netlists are built from the schematics by make and are not committed.
 
 ## Results
 
@@ -77,12 +77,30 @@ The project's own rows guard the wake-up sequence and the benches themselves.
 
 The ground current is judged at the typical corner only, as the specification states it. The same bench gives 47.8 uA at slow_cold and 113.6 uA at fast_hot, where the PTAT bias is highest (signoff sim quiescent at each corner).
 
-The run ends in SIGNOFF OPEN. What is not met or not built yet stands in signoff/pending, which CI prints: the behavioural model and its bench, the layouts of weitrak_amplifier and weitrak_zero, the own rule scripts, the planted faults and the crossing runs.
+The run ends in SIGNOFF OPEN. What is not met or not built yet stands in signoff/pending, which CI prints: the behavioural model and its bench, the layout of weitrak_zero, the planted faults and the crossing runs.
+
+## Layout
+
+weitrak_amplifier is drawn by layout/weitrak_amplifier.py, which places the kit's PCells and wires them by hand; `make gds` writes build/gds/weitrak_amplifier.gds. The 1:4 lv NMOS mirrors are two rows of twelve 20/2 um units, with the fb and reference sides in opposite halves of each row and a dummy at each end. The input pair is one row of 30/0.5 um units (Mfb and Mref four each, Mss five) in a mirror-symmetric order between two dummies, in its own n-well tied to common_source. The hv PMOS output mirror is two rows of eight 20/2 um units in ABBA order with dummies. Substrate ties run along both NMOS rows, and n-well ties along the PMOS rows.
+
+![weitrak_amplifier layout](doc/weitrak_amplifier_layout.png)
+
+The picture is made from the GDS by doc/layout_png.py. signoff/weitrak_amplifier.toml checks the cell on its own, and its layout key in signoff/weitrak.toml makes every row of the regulator simulate the extraction.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 8509 um2 | signoff run signoff/weitrak_amplifier.toml |
+| Extracted wiring capacitance | 487 fF | signoff run signoff/weitrak_amplifier.toml |
+| DRC (kit deck with latch-up rules), LVS | clean | signoff run signoff/weitrak_amplifier.toml |
+| LU.b and wide-metal spacings, own script | clean | make rules |
+| drawn_gm, transconductance of the extracted cell | 521.3 uS at slow_cold | signoff run signoff/weitrak_amplifier.toml |
 
 ## Use
 
 ```
 make          # netlists, then every bench at the typical corner, printing its figures
+make gds      # the drawn cells' GDS from their KLayout scripts
+make rules    # LU.b and wide-metal spacings on the drawn cells
 make test     # pytest on the measurement code, then signoff run on every configuration
 ```
 
