@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
 }
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
@@ -66,6 +66,7 @@ class Device:
         else:
             top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(x, y))))
             self.gate_edge, self.sd_edge, self.dir = y - height, y, -1
+        # the PCell spaces gates by l plus a 0.38 um contact column, source and drain strips between them
         pitch = l + 0.38
         self.l = l
         self.strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
@@ -75,9 +76,6 @@ class Device:
     def at_gate(self, offset):
         return self.gate_edge + self.dir * offset
 
-    def at_sd(self, offset):
-        return self.sd_edge - self.dir * offset
-
     def gate_strap(self):
         rect("GatPoly", self.gates[0] - self.l / 2, self.at_gate(0.10),
              self.gates[-1] + self.l / 2, self.at_gate(0.46))
@@ -86,7 +84,7 @@ class Device:
             rect("Metal1", x - 0.16, self.at_gate(0.185), x + 0.16, self.at_gate(0.475))
 
     def gate_bar(self):
-        """Gates onto an Metal2 bar over the strap; returns its y."""
+        """Gates onto a Metal2 bar over the strap; returns its y."""
         self.gate_strap()
         y = self.at_gate(0.33)
         for x in self.gates:
@@ -94,10 +92,9 @@ class Device:
         hbus(y, self.gates[0], self.gates[-1])
         return y
 
-    def tie(self, strap=True):
+    def tie(self):
         """Dummy: gates and every strip on one Metal1 comb."""
-        if strap:
-            self.gate_strap()
+        self.gate_strap()
         for x in self.strips:
             rect("Metal1", x - 0.08, self.gate_edge, x + 0.08, self.at_gate(0.475))
         rect("Metal1", self.strips[0] - 0.08, self.at_gate(0.185), self.strips[-1] + 0.08, self.at_gate(0.475))
@@ -196,15 +193,15 @@ cascode_out.strips_to(range(0, 9, 2), SINK_OUT_C)
 cascode_mirror.strips_to(range(0, 9, 2), SINK_MIRROR_C)
 cascode_out.strips_to(range(1, 9, 2), GATE_Y)
 cascode_mirror.strips_to(range(1, 9, 2), MIRROR_Y)
-bias_y = cascode_out.gate_bar()
+cascode_bias_y = cascode_out.gate_bar()
 cascode_mirror.gate_bar()
 diode_y = cascode_diode.gate_bar()
 cascode_diode.strip_to(1, diode_y)
 hbus(diode_y, cascode_diode.gates[0], cascode_diode.strips[1])
-cascode_diode.strip_to(1, bias_y)
-hbus(bias_y, cascode_out.gates[0], CASCODE_BIAS_X)
-via2(CASCODE_BIAS_X, bias_y)
-label("cascode_bias", cascode_diode.gates[0] + 2.0, bias_y)
+cascode_diode.strip_to(1, cascode_bias_y)
+hbus(cascode_bias_y, cascode_out.gates[0], CASCODE_BIAS_X)
+via2(CASCODE_BIAS_X, cascode_bias_y)
+label("cascode_bias", cascode_diode.gates[0] + 2.0, cascode_bias_y)
 hbus(SINK_OUT_C, SINK_OUT_X, cascode_out.strips[-1])
 hbus(SINK_MIRROR_C, SINK_MIRROR_X, cascode_mirror.strips[-1])
 via2(SINK_OUT_X, SINK_OUT_C)
@@ -216,12 +213,12 @@ hbus(GATE_Y, GATE_X, cascode_out.strips[-1])
 hbus(MIRROR_Y, cascode_mirror.strips[1], MIRROR_X)
 via2(GATE_X, GATE_Y)
 via2(MIRROR_X, MIRROR_Y)
-rect("ThickGateOx", cascode_out.left - 0.6, CASCODE_Y - 0.8, cascode_diode.right + 0.6, bias_y + 0.6)
+rect("ThickGateOx", cascode_out.left - 0.6, CASCODE_Y - 0.8, cascode_diode.right + 0.6, cascode_bias_y + 0.6)
 
 foot = layout.create_cell("rppd", "SG13_dev", {"w": "0.5u", "l": "30u", "b": "7", "ps": "0.18u"})
-foot_x, foot_y = LEFT + 30.0, CASCODE_Y + 6.0
-top.insert(db.DCellInstArray(foot.cell_index(), db.DTrans(db.DTrans.R270, db.DVector(foot_x, foot_y))))
-pins = sorted((db.DTrans(db.DTrans.R270, db.DVector(foot_x, foot_y)) * box
+foot_place = db.DTrans(db.DTrans.R270, db.DVector(LEFT + 30.0, CASCODE_Y + 6.0))
+top.insert(db.DCellInstArray(foot.cell_index(), foot_place))
+pins = sorted((foot_place * box
                for box in (shape.dbox for shape in foot.shapes(layout.layer(8, 2)).each())),
               key=lambda box: box.center().y)
 foot_gnd, foot_top = pins
@@ -239,10 +236,10 @@ PAIR_LEFT = LEFT + 12.0
 COMMON_SOURCE_Y, PAIR_FB_Y, PAIR_REF_Y = 53.6, 52.8, 52.0
 FB_Y, VREF_Y, SS_Y = 72.6, 73.4, 74.2
 pair_gates = {"F": FB_Y, "R": VREF_Y, "S": SS_Y}
-pair_x = []
+pair_units = []
 for index, kind in enumerate(PAIR):
     unit = Device("pmos", "sg13_lv_pmos", 30, 0.5, 2, PAIR_LEFT + index * PAIR_PITCH, PAIR_Y)
-    pair_x.append(unit)
+    pair_units.append(unit)
     unit.strips_to([0, 2], COMMON_SOURCE_Y)
     if kind == "d":
         unit.tie()
@@ -256,7 +253,7 @@ for index, kind in enumerate(PAIR):
     via2(x, pad_y)
     vbus(x, pad_y, pair_gates[kind])
     via2(x, pair_gates[kind])
-pair_left, pair_right = pair_x[0].left, pair_x[-1].right
+pair_left, pair_right = pair_units[0].left, pair_units[-1].right
 WELL_TAP_Y = PAIR_Y + 16.1
 rect("NWell", pair_left - 2.0, PAIR_Y - 0.5, pair_right + 0.7, WELL_TAP_Y + 1.7)
 tap("ntap1", pair_left - 1.0, WELL_TAP_Y, pair_right - pair_left + 1.0, 1.0)
@@ -275,7 +272,7 @@ for net, y in (("fb", FB_Y), ("VREF", VREF_Y), ("ss", SS_Y)):
     label(net, pair_left, y, port=True)
 label("common_source", COMMON_SOURCE_X, COMMON_SOURCE_Y)
 
-# VIN well: bias row facing down, output mirror in two rows around its gate bar
+# VIN well: bias row facing down, output mirror in two rows facing each other
 TAIL_Y = 81.0
 VIN_TAP_Y = 83.0
 BIAS_CS_Y, BIAS_CB_Y = 81.6, 82.3
@@ -311,7 +308,7 @@ hbus(BIAS_CB_Y, cascode_source.strips[1], CASCODE_BIAS_X)
 via2(COMMON_SOURCE_X, BIAS_CS_Y)
 via2(CASCODE_BIAS_X, BIAS_CB_Y)
 vbus(COMMON_SOURCE_X, COMMON_SOURCE_Y, BIAS_CS_Y)
-vbus(CASCODE_BIAS_X, bias_y, BIAS_CB_Y)
+vbus(CASCODE_BIAS_X, cascode_bias_y, BIAS_CB_Y)
 
 # A Mmirror, B Msource_out, d dummy; hv PMOS units of 20/2 um
 MIRROR_ROWS = [("dABBAABBAd", 86.4, True), ("dBAABBAABd", 107.8, False)]
@@ -338,7 +335,6 @@ for pattern, y, up in MIRROR_ROWS:
     via2(MIRROR_X, mirror_bar)
 vbus(GATE_X, GATE_Y, OUT_GATE_Y[False])
 vbus(MIRROR_X, MIRROR_Y, mirror_bar)
-via2(MIRROR_X, mirror_bar)
 label("gate", GATE_X, GATE_Y, "Metal3", port=True)
 label("mirror", MIRROR_X, mirror_bar)
 

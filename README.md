@@ -95,6 +95,22 @@ The picture is made from the GDS by doc/layout_png.py. signoff/weitrak_amplifier
 | LU.b and wide-metal spacings, own script | clean | make rules |
 | drawn_gm, transconductance of the extracted cell | 521.3 uS at slow_cold | signoff run signoff/weitrak_amplifier.toml |
 
+With the layout key in place, these rows of the regulator were rerun on the extracted amplifier (signoff sim BENCH at slow_cold and fast_hot, the ground current at typical). The other blocks are still schematics.
+
+| Row | Limit | slow_cold | fast_hot |
+|---|---|---|---|
+| amplifier_gm | at least 500 uS | 521.3 uS | 903.9 uS |
+| amplifier_headroom | at least 48 dB | 56.8 dB | 57.9 dB |
+| phase_margin | at least 45 deg | 61.9 deg | 56.7 deg |
+| regulation | 1.176 to 1.224 V | 1.1995 to 1.2006 V | 1.1995 to 1.2009 V |
+| regulation_mismatch, 30 samples | at least 1.17 V | 1.1965 V | |
+| load_undershoot | at most 80 mV | 19.1 mV | 17.8 mV |
+| load_overshoot | at most 80 mV | 22.6 mV | 20.1 mV |
+| startup_time | at most 150 us | 126.2 us | 63.1 us |
+| startup_inrush | at most 60 mA | 31.2 mA | 48.3 mA |
+| psrr_10k | at least 40 dB | 53.8 dB | |
+| ground_current, typical | at most 100 uA | 87.3 uA at typical | |
+
 ## Use
 
 ```
