@@ -1,6 +1,7 @@
 CELLS := weitrak_enable weitrak_bias weitrak_softstart weitrak_amplifier \
          weitrak_zero weitrak_pass weitrak_divider
 BENCHES := regulation stability loadstep startup bias shutdown quiescent psrr
+BENCHES += tracking linestep
 CONFIGS := $(wildcard signoff/*.toml)
 NETLIST_DIR := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

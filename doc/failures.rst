@@ -81,3 +81,29 @@ Lower sink drains cost transconductance at slow_cold
 ----------------------------------------------------
 
 The sinks now run 0.12 V below the loads' drain voltage at -40 C, and drain-induced barrier lowering in the 2 um lv NMOS takes about 9 % off the 1:4 ratio there. The transconductance at slow_cold fell from 503 uS to 457.5 uS against 500 uS (signoff sim amplifier, slow_cold), while typical and fast_hot give 668.5 uS and 765.6 uS. A sink level of 0.11 V gave 439 uS, and one of 0.134 V gave 449 uS. More tail current would restore it, but the ground current at fast_hot is already above its limit. The row stays open until the loads and sinks are moved to a higher density with a wide-swing cascode on the load side, so that both run at the same drain voltage.
+
+Mz did not follow a load step
+-----------------------------
+
+The first cut coupled the pass gate to Mz's gate through a 0.5 pF Csense, with 13 rppd units (40 Mohm) as Rb. The rppd line carried about 7.5 pF of its own, so Csense moved Mz's gate by a small part of the step, and the slow path's time constant was about 150 us. Run on that schematic (cells/weitrak_zero.sch of the first commit, netlisted into a scratch copy), the tracking bench gave a worst fraction of 0.160 at typical, -0.010 at slow_cold and 0.202 at fast_hot against 0.8, and a time constant of 143, 158 and 129 us against 20 to 50 us (signoff sim tracking at the three corners).
+
+The repair makes Cf the slow path's only capacitor and keeps the rest of zero_gate under 1 pF. Four sizings were run before the one kept (signoff sim tracking, the worst of both ESR values):
+
+- Cf of 6 pF (63 x 63 um) and Rb of 4 Mohm of rhigh, with the chain's 0.5 uA standing current kept. The worst fraction was 0.805 at typical, 0.558 at slow_cold and 0.838 at fast_hot, and the time constant 27.1, 43.0 and 16.0 us. rhigh spreads 2.7 times over the corners (its sheet resistance by 1.7 from wcs to bcs, and -2300 ppm/K), which no single value fits into 20 to 50 us.
+- Rb split into 1.6 Mohm of rhigh and 2.3 Mohm of rppd, which brought the spread down to 1.9 (30.1, 40.8 and 21.8 us). The falling edge still failed at slow_cold with 0.548. After a release the pass turns off for about 40 us while the output capacitor discharges into the 1 mA load. Cf carries Mz's gate with the pass gate, but the chain stops at its standing current, and Rb moves Cf's charge by the difference for the whole time. When the pass comes back, Mz's gate is 0.17 V past its settled level.
+- The standing current cut to about 30 nA. The falling edge rose to 0.724 at slow_cold, but the rising edge fell to 0.765 at typical, because the chain's settled step then exceeds the pass gate's step that Cf can carry.
+- No standing current. The falling edge reached 0.862 at slow_cold, and the rising edge 5 us after the step fell to 0.761 at typical and 0.747 at fast_hot. The chain diode (10/2 um) runs in strong inversion and steps 1.36 times as far as the pass gate from 1 to 20 mA.
+
+Fix: no standing current, a chain diode of 20/2 um whose step is close to the pass gate's, Mz widened from 5 to 7 um to keep its conductance at 20 mA, Cf of 6 pF, and Rb of 1.4 Mohm of rhigh in series with 3.2 Mohm of rppd, both over an n-well at VIN. The ibias_zero and en_on ports went with the standing current, since nothing else used them. The worst fraction is now 0.969 at typical, 1.011 at slow_cold and 0.939 at fast_hot, and the time constant is 29.4, 38.6 and 22.1 us (signoff sim tracking). The phase margin is at least 62.1, 61.7 and 61.6 deg at typical, slow_cold and fast_hot (signoff sim stability), and the load step gives at most 23.4 mV of undershoot and 25.8 mV of overshoot (signoff sim loadstep, slow_cold).
+
+Mz's gate network followed ground
+---------------------------------
+
+The first cut's Rb lay over the substrate, with its capacitance to ground, so a VIN step moved Mz's source-gate voltage by most of the step. On that schematic, the line step bench put Mz's source-gate voltage 1.33 V from its settled value at every load and ESR (signoff sim linestep, slow_cold, scratch copy). Fix: every capacitance on Mz's gate refers to VIN. Both parts of Rb lie over an n-well tied to VIN with their body pins on VIN, and Cf's other plate is the pass gate, which follows VIN. Mz now stays within 0.118 V at typical and 0.073 V at fast_hot.
+
+At slow_cold, 0.1 mA and 0.1 ohm it stays within 0.151 V against 0.15 V, and this row stays open. The pass gate itself moves 0.14 V from its settled level for about 20 us after VIN rises. The pass device's gate-drain capacitance to VOUT holds the gate back during the edge, the output overshoots by 3 mV, and the loop then turns the pass nearly off while 0.1 mA discharges the capacitor. Cf carries that move to Mz as intended, and Mz is off at this load.
+
+Output dip after VIN falls
+--------------------------
+
+At slow_cold, 20 mA and 1.5 V the output dipped 43.8 mV about 10 us after VIN fell from 3.6 V (signoff sim linestep, slow_cold, before the repair). The cause is in the bias block. The fast fall takes the beta multiplier's current down for about 10 us (nbias from 0.644 to 0.497 V, the amplifier's bias diode from 0.97 to 0.63 V source-gate). The amplifier's tail and its output cascode bias (1.01 V to 0.51 V) follow, the output sink's drain drops to 0 V, and the amplifier cannot pull the gate from 0.417 V down to the 0.374 V that 20 mA needs until the bias recovers. The output then falls at about 3.5 mV/us. The amplifier's own headroom is not the cause: it holds 55.7 dB at 33 mA and 1.5 V (signoff sim stability, slow_cold). With the repaired zero network, which no longer draws on ibias_zero, the dip is 27.6 mV (signoff sim linestep, slow_cold). The bias and the amplifier were not changed here.

@@ -6,7 +6,7 @@ xenable VIN EN VREF ready en_on en_off run run_b ibias_enable GND weitrak_enable
 xbias VIN en_on en_off ready ibias_amp ibias_zero ibias_ss ibias_enable GND weitrak_bias
 xsoftstart VIN ibias_ss en_on run run_b ss GND weitrak_softstart
 xamplifier VIN VREF ss fb_amplifier ibias_amp en_on gate GND weitrak_amplifier
-xzero VIN gate ibias_zero en_on GND weitrak_zero
+xzero VIN gate GND weitrak_zero
 xpass VIN gate run VOUT GND weitrak_pass
 xdivider VOUT fb_divider GND weitrak_divider
 .ends weitrak_core

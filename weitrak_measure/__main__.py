@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from . import MeasureError, loadstep, stability, startup
+from . import MeasureError, linestep, loadstep, stability, startup, tracking
 
 
 def parse_arguments(arguments):
@@ -18,6 +18,11 @@ def parse_arguments(arguments):
     step.add_argument("--up", type=float, required=True, help="time of the rising load edge, s")
     step.add_argument("--down", type=float, required=True, help="time of the falling load edge, s")
     step.add_argument("--stop", type=float, required=True, help="stop time of the transient, s")
+    for name, data in (("tracking", "tracking.dat and tracking_ac.dat"), ("linestep", "linestep.dat")):
+        edges = commands.add_parser(name, help=f"{name} figures from {data}")
+        edges.add_argument("--up", type=float, required=True, help="time of the rising edge, s")
+        edges.add_argument("--down", type=float, required=True, help="time of the falling edge, s")
+        edges.add_argument("--stop", type=float, required=True, help="stop time of the transient, s")
     start = commands.add_parser("startup", help="start-up figures from startup_<case>.dat")
     start.add_argument("--cases", required=True, help="comma-separated CASE=STOP pairs, STOP in s")
     return parser.parse_args(arguments)
@@ -33,6 +38,10 @@ def run(arguments):
             print("gain_margin_db: loop gain phase does not reach -180 deg within the sweep", file=sys.stderr)
     elif arguments.command == "loadstep":
         results = loadstep.measure(os.path.join(folder, "loadstep.dat"), arguments.up, arguments.down, arguments.stop)
+    elif arguments.command == "tracking":
+        results = tracking.measure(folder, arguments.up, arguments.down, arguments.stop)
+    elif arguments.command == "linestep":
+        results = linestep.measure(os.path.join(folder, "linestep.dat"), arguments.up, arguments.down, arguments.stop)
     else:
         results = startup.measure(folder, startup.parse_cases(arguments.cases))
 

@@ -1,0 +1,56 @@
+weitrak tracking zero, Mz's source-gate voltage through a 1 to 20 mA load step and the slow path's corner
+.include $ROOT/spice/weitrak.spice
+.param esr=0.1
+
+vsupply supply 0 {vdd}
+rsupply supply vin 0.05
+venable enable_source 0 1.1
+renable enable_source en 1k
+vreference reference_source 0 0.5
+rreference reference_source vref 10k
+
+xdut vin vout 0 en vref weitrak
+
+* 1 us edges, up at 50 us and down at 350 us
+cout vout esr_node 1u
+resr esr_node 0 {esr}
+iload vout 0 pwl(0 1m 50u 1m 51u 20m 350u 20m 351u 1m)
+
+* ac current into the chain's gate, no dc
+iprobe 0 xdut.xcore.xzero.chain_gate dc 0 ac 0
+
+* the enabled, running state, so the operating point needs no stepping through the latches;
+* the PTAT core (nbias, pbias) is left free: a guess 50 mV off there stalls Newton at -40 C
+.nodeset v(xdut.xcore.en_on)={vdd} v(xdut.xcore.en_off)=0 v(xdut.xcore.ready)={vdd}
+.nodeset v(xdut.xcore.run)={vdd} v(xdut.xcore.run_b)=0 v(xdut.xcore.ss)=0.85
+.nodeset v(xdut.xcore.gate)={vdd-0.77}
+.nodeset v(xdut.xcore.xenable.en_sense)=0 v(xdut.xcore.xenable.vin_ok)={vdd} v(xdut.xcore.xenable.vref_ok)={vdd}
+.nodeset v(xdut.xcore.xenable.vin_low)=0 v(xdut.xcore.xenable.vref_low)=0 v(xdut.xcore.xbias.ready_b)=0
+.nodeset v(xdut.xcore.xbias.start_b)={vdd}
+.nodeset v(xdut.xcore.ibias_enable)={vdd-0.85} v(xdut.xcore.ibias_amp)={vdd-0.9}
+.nodeset v(xdut.xcore.ibias_ss)={vdd-0.85} v(xdut.xcore.ibias_zero)={vdd-0.9}
+.nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={vdd-0.85}
+.nodeset v(vout)=1.2 v(xdut.fb)=0.5
+
+.control
+save v(vout) v(vin) v(xdut.xcore.gate) v(xdut.xcore.xzero.zero_gate) v(xdut.xcore.xzero.chain_gate)
+op
+let vout_op_v = v(vout)
+echo "vout_op_v = $&vout_op_v"
+
+alter iprobe acmag=1
+ac dec 50 10 10meg
+let follow = mag(v(xdut.xcore.xzero.zero_gate)/v(xdut.xcore.xzero.chain_gate))
+set wr_singlescale
+set wr_vecnames
+wrdata tracking_ac.dat follow
+alter iprobe acmag=0
+
+tran 0.05u 650u 0 0.2u
+let vout = v(vout)
+let vsg = v(vin) - v(xdut.xcore.xzero.zero_gate)
+let pass_vsg = v(vin) - v(xdut.xcore.gate)
+let chain_vsg = v(vin) - v(xdut.xcore.xzero.chain_gate)
+wrdata tracking.dat vsg vout pass_vsg chain_vsg
+.endc
+.end
