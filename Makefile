@@ -9,7 +9,10 @@ PYTHON ?= python3
 
 export PDK = ihp-sg13g2
 
-.PHONY: all schematics netlists typical test clean
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+PYTHON_EXE ?= python3
+
+.PHONY: all schematics netlists gds typical test clean
 
 all: netlists typical
 
@@ -28,6 +31,13 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 
+# drawn cells, one KLayout script each
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	$(PYTHON_EXE) $<
+	@test -s $@ || { echo "no layout for $*"; exit 1; }
+
 typical: netlists
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
@@ -37,7 +47,7 @@ typical: netlists
 			|| { echo "$$bench printed no figures"; exit 1; }; \
 	done
 
-test: netlists
+test: netlists gds
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \

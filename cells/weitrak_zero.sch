@@ -60,7 +60,7 @@ C {lab_pin.sym} 0 390 0 0 {name=l7 lab=gate}
 C {lab_pin.sym} 0 450 0 0 {name=l8 lab=zero}
 T {Cc = 100 pF: 16 units of 6.25 pF, each 64.5 x 64.5 um
 under the kit's 5625 um2 device limit, laid as one array} -40 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 140 0 0 {name=Rfixed w=1u l=47u b=23 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 500 140 0 0 {name=Rfixed w=1u l=47u b=23 m=1 model=rppd body=VIN spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 140 0 1 {name=Mzero l=5u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.38p ad=2.38p ps=14.68u pd=14.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 500 110 500 80 {lab=VIN}
 N 500 80 620 80 {lab=VIN}
@@ -72,7 +72,8 @@ C {lab_pin.sym} 500 80 0 0 {name=l9 lab=VIN}
 C {lab_pin.sym} 500 200 0 0 {name=l10 lab=zero}
 C {lab_pin.sym} 620 140 0 0 {name=l11 lab=VIN}
 T {Rf, about 300 kohm
-sets Rz at light load} 420 230 0 0 0.2 0.2 {}
+sets Rz at light load;
+over the VIN well} 420 230 0 0 0.2 0.2 {}
 T {Mz, triode with no dc current
 about 45 kohm at 20 mA, sized with the chain} 560 -10 0 0 0.2 0.2 {}
 N 660 140 760 140 {lab=zero_gate}
@@ -88,17 +89,13 @@ bottom plate on the low-impedance pass gate} 600 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 880 200 0 0 {name=Rbias_high w=0.5u l=116u b=3 m=1 model=rhigh body=VIN spiceprefix=X}
 N 880 230 880 270 {lab=bias_middle}
 C {lab_pin.sym} 880 250 0 1 {name=l14 lab=bias_middle}
-C {sg13g2_pr/rppd.sym} 880 300 0 0 {name=Rbias_poly w=0.5u l=259u b=23 m=1 model=rppd body=VIN spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 880 300 0 0 {name=Rbias_poly w=0.5u l=129.5u b=47 m=1 model=rppd body=VIN spiceprefix=X}
 C {lab_pin.sym} 880 330 0 1 {name=l15 lab=chain_gate}
 T {Rb = 1.4 Mohm rhigh + 3.2 Mohm rppd, both over
 an n-well at VIN: tau = Rb (Cf + rest), about 29 us.
 rhigh alone spreads tau 2.7 times over the corners
 (-2300 ppm/K), rppd alone carries too much of its own
 capacitance; this split spreads it 1.75 times} 920 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 460 0 0 {name=Cwire_zero_gate model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1040 430 0 0 {name=l16 lab=zero_gate}
-C {lab_pin.sym} 1040 490 0 0 {name=l17 lab=VIN}
-T {Cf to Mz route, over the VIN n-well} 1070 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 800 0 1 {name=Msense l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 800 0 1 {name=l36 lab=gate}
 C {lab_pin.sym} 280 770 0 0 {name=l37 lab=VIN}
@@ -132,11 +129,3 @@ T {chain diode, wide enough that its step from 1 to 20 mA
 is no larger than the pass gate's, so Cf carries it;
 no standing current, so the chain falls with the pass
 gate when a load release shuts the pass off} 560 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=Cwire_gate model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 800 970 0 0 {name=l47 lab=gate}
-C {lab_pin.sym} 800 1030 0 0 {name=l48 lab=GND}
-T {gate route along Cc} 830 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1150 0 0 {name=Cwire_supply model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 800 1120 0 0 {name=l49 lab=VIN}
-C {lab_pin.sym} 800 1180 0 0 {name=l50 lab=GND}
-T {supply bus} 830 1140 0 0 0.2 0.2 {}

@@ -94,16 +94,21 @@ The repair makes Cf the slow path's only capacitor and keeps the rest of zero_ga
 - The standing current cut to about 30 nA. The falling edge rose to 0.724 at slow_cold, but the rising edge fell to 0.765 at typical, because the chain's settled step then exceeds the pass gate's step that Cf can carry.
 - No standing current. The falling edge reached 0.862 at slow_cold, and the rising edge 5 us after the step fell to 0.761 at typical and 0.747 at fast_hot. The chain diode (10/2 um) runs in strong inversion and steps 1.36 times as far as the pass gate from 1 to 20 mA.
 
-Fix: no standing current, a chain diode of 20/2 um whose step is close to the pass gate's, Mz widened from 5 to 7 um to keep its conductance at 20 mA, Cf of 6 pF, and Rb of 1.4 Mohm of rhigh in series with 3.2 Mohm of rppd, both over an n-well at VIN. The ibias_zero and en_on ports went with the standing current, since nothing else used them. The worst fraction is now 0.969 at typical, 1.011 at slow_cold and 0.939 at fast_hot, and the time constant is 29.4, 38.6 and 22.1 us (signoff sim tracking). The phase margin is at least 62.1, 61.7 and 61.6 deg at typical, slow_cold and fast_hot (signoff sim stability), and the load step gives at most 23.4 mV of undershoot and 25.8 mV of overshoot (signoff sim loadstep, slow_cold).
+Fix: no standing current, a chain diode of 20/2 um whose step is close to the pass gate's, Mz widened from 5 to 7 um to keep its conductance at 20 mA, Cf of 6 pF, and Rb of 1.4 Mohm of rhigh in series with 3.2 Mohm of rppd, both over an n-well at VIN. The ibias_zero and en_on ports went with the standing current, since nothing else used them. The worst fraction is now 0.969 at typical, 1.011 at slow_cold and 0.939 at fast_hot, and the time constant is 29.4, 38.6 and 22.1 us (signoff sim tracking on the schematic, before the cell was drawn). The phase margin is at least 62.1, 61.7 and 61.6 deg at typical, slow_cold and fast_hot (signoff sim stability), and the load step gives at most 23.4 mV of undershoot and 25.8 mV of overshoot (signoff sim loadstep, slow_cold).
 
 Mz's gate network followed ground
 ---------------------------------
 
-The first cut's Rb lay over the substrate, with its capacitance to ground, so a VIN step moved Mz's source-gate voltage by most of the step. On that schematic, the line step bench put Mz's source-gate voltage 1.33 V from its settled value at every load and ESR (signoff sim linestep, slow_cold, scratch copy). Fix: every capacitance on Mz's gate refers to VIN. Both parts of Rb lie over an n-well tied to VIN with their body pins on VIN, and Cf's other plate is the pass gate, which follows VIN. Mz now stays within 0.118 V at typical and 0.073 V at fast_hot.
+The first cut's Rb lay over the substrate, with its capacitance to ground, so a VIN step moved Mz's source-gate voltage by most of the step. On that schematic, the line step bench put Mz's source-gate voltage 1.33 V from its settled value at every load and ESR (signoff sim linestep, slow_cold, scratch copy). Fix: every capacitance on Mz's gate refers to VIN. Both parts of Rb lie over an n-well tied to VIN with their body pins on VIN, and Cf's other plate is the pass gate, which follows VIN.
 
-At slow_cold, 0.1 mA and 0.1 ohm it stays within 0.151 V against 0.15 V, and this row stays open. The pass gate itself moves 0.14 V from its settled level for about 20 us after VIN rises. The pass device's gate-drain capacitance to VOUT holds the gate back during the edge, the output overshoots by 3 mV, and the loop then turns the pass nearly off while 0.1 mA discharges the capacitor. Cf carries that move to Mz as intended, and Mz is off at this load.
+What remains is the pass gate's own move. The pass device's gate-drain capacitance to VOUT holds the gate back while VIN rises, the output overshoots by a few millivolts, and at 0.1 mA the loop then holds the pass nearly off for about 20 us. Cf carries that move to Mz as intended (Mz is off at this load). Rf first lay over the substrate, and its capacitance from zero to ground added to the lag. With Rf over the VIN well as well, Mz stays within 0.097 V at typical, 0.137 V at slow_cold and 0.059 V at fast_hot (signoff sim linestep --schematic at the three corners).
+
+Cc's bottom plates read as ground capacitance
+---------------------------------------------
+
+The drawn cell puts the whole Cc array, Rf, Rb and Cf over one n-well tied to VIN. Magic still gives the bottom plates of the 16 cap_cmim units their area capacitance to the substrate, 0.50 pF from zero to GND, while it gives the Metal5 outside the MIM areas to the well (build/extracted/weitrak_zero.spice). A Metal1 plane on VIN under the array moved only 71 fF, and Metal1 that wide needs slits, so the plane was dropped again. A scratch run of the schematic with 0.5 pF from zero to GND put Mz 0.240 V off at slow_cold, 0.1 mA and 0.1 ohm, and one with the same capacitance to VIN 0.124 V (signoff sim linestep --schematic, slow_cold). On the extraction the row line_zero_reference reads 0.232 V at slow_cold and 0.185 V at typical, against 0.15 V (signoff sim linestep). In silicon the well under the plates takes that capacitance, so the row stays open with a reason that starts with 'tool:', and the schematic run stands in.
 
 Output dip after VIN falls
 --------------------------
 
-At slow_cold, 20 mA and 1.5 V the output dipped 43.8 mV about 10 us after VIN fell from 3.6 V (signoff sim linestep, slow_cold, before the repair). The cause is in the bias block. The fast fall takes the beta multiplier's current down for about 10 us (nbias from 0.644 to 0.497 V, the amplifier's bias diode from 0.97 to 0.63 V source-gate). The amplifier's tail and its output cascode bias (1.01 V to 0.51 V) follow, the output sink's drain drops to 0 V, and the amplifier cannot pull the gate from 0.417 V down to the 0.374 V that 20 mA needs until the bias recovers. The output then falls at about 3.5 mV/us. The amplifier's own headroom is not the cause: it holds 55.7 dB at 33 mA and 1.5 V (signoff sim stability, slow_cold). With the repaired zero network, which no longer draws on ibias_zero, the dip is 27.6 mV (signoff sim linestep, slow_cold). The bias and the amplifier were not changed here.
+At slow_cold, 20 mA and 1.5 V the output dipped 43.8 mV about 10 us after VIN fell from 3.6 V (signoff sim linestep, slow_cold, before the repair). The cause is in the bias block. The fast fall takes the beta multiplier's current down for about 10 us (nbias from 0.644 to 0.497 V, the amplifier's bias diode from 0.97 to 0.63 V source-gate). The amplifier's tail and its output cascode bias (1.01 V to 0.51 V) follow, the output sink's drain drops to 0 V, and the amplifier cannot pull the gate from 0.417 V down to the 0.374 V that 20 mA needs until the bias recovers. The output then falls at about 3.5 mV/us. The amplifier's own headroom is not the cause: it holds 55.7 dB at 33 mA and 1.5 V (signoff sim stability, slow_cold). With the repaired zero network, which no longer draws on ibias_zero, the dip is 26.5 mV on the schematic and 29.2 mV on the extraction (signoff sim linestep, slow_cold, with and without --schematic). The bias and the amplifier were not changed here.

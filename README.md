@@ -79,6 +79,26 @@ The ground current is judged at the typical corner only, as the specification st
 
 The run ends in SIGNOFF OPEN. What is not met or not built yet stands in signoff/pending, which CI prints: the behavioural model and its bench, the layouts of weitrak_amplifier and weitrak_zero, the own rule scripts, the planted faults and the crossing runs.
 
+## Tracking zero
+
+weitrak_zero is drawn by layout/weitrak_zero.py (`make gds` builds build/gds/weitrak_zero.gds), and every row of signoff/weitrak.toml simulates its extraction. Its own configuration, signoff/weitrak_zero.toml, passes DRC, LVS and its row drawn_tracking (worst 0.935 at fast_hot) in `signoff run signoff/weitrak_zero.toml`. The cell measures 95,414 um2, most of it the 4 x 4 Cc array. doc/weitrak_zero_layout.png is drawn from the GDS by doc/plot_layout.py.
+
+![weitrak_zero](doc/weitrak_zero_layout.png)
+
+Cf (6 pF) carries the pass gate's step to Mz at once, and Rb (1.4 Mohm of rhigh and 3.2 Mohm of rppd) brings the sensed level in with a time constant of about 30 us. Every capacitance on Mz's gate refers to VIN. The figures below come from the extraction (signoff sim BENCH --corner CORNER).
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| zero_tracking, Mz's step 5 and 50 us after each load edge | at least 0.8 | 0.968 | 1.011 | 0.935 |
+| zero_tau | 20 to 50 us | 29.5 us | 38.7 us | 22.2 us |
+| line_deviation, VIN 1.5 to 3.6 V and back | at most 80 mV | 16.6 mV | 29.2 mV | 14.6 mV |
+| line_zero_reference, from 5 us after each VIN edge | at most 0.15 V | 0.185 V | 0.232 V | 0.118 V |
+| phase_margin | at least 45 deg | 60.5 deg | 60.3 deg | 60.5 deg |
+| load_undershoot | at most 80 mV | not run | 23.8 mV | 21.2 mV |
+| load_overshoot | at most 80 mV | not run | 25.9 mV | 22.5 mV |
+
+line_zero_reference stays open: Magic gives the Cc plates' capacitance to the substrate although the VIN well lies under them (doc/failures.rst). On the schematic the row reads 0.097, 0.137 and 0.059 V.
+
 ## Use
 
 ```
