@@ -234,7 +234,7 @@ rect("TopMetal1", GATE_ISLAND_X - 2.0, GATE_Y - 3.0, ARRAY_X, GATE_Y + 3.0)
 top_vias(GATE_ISLAND_X - 1.4, GATE_Y + 0.6, GATE_ISLAND_X + 1.6, GATE_Y + 2.5)
 label("gate", 40.0, GATE_Y, "Metal3", port=True)
 
-# Cf above the well: top plate zero_gate, bottom plate on the gate through a tab under the Cc sheet
+# Cf above Rb: top plate zero_gate, bottom plate on the gate through a tab under the Cc sheet
 CF_SIDE = 63.0
 CF_X, CF_Y = 4.0, 174.0
 place("cmim", {"w": f"{CF_SIDE}u", "l": f"{CF_SIDE}u"}, CF_X, CF_Y)
