@@ -19,7 +19,7 @@ xdivider drive fb 0 weitrak_divider
 xamplifier vin vref ss fb ibias_amp en_on gate 0 weitrak_amplifier
 
 * next stage on the gate, the pass output held at 1.2 V
-xzero vin gate ibias_zero en_on 0 weitrak_zero
+xzero vin gate 0 weitrak_zero
 xpass vin gate run pass_out 0 weitrak_pass
 vpass_out pass_out 0 1.2
 

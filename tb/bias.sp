@@ -16,7 +16,7 @@ xbias vin en_on en_off ready bias_meter ibias_zero ibias_ss ibias_enable 0 weitr
 vmeter ibias_amp bias_meter 0
 xsoftstart vin ibias_ss en_on run run_b ss 0 weitrak_softstart
 xamplifier vin vref ss fb ibias_amp en_on gate 0 weitrak_amplifier
-xzero vin gate ibias_zero en_on 0 weitrak_zero
+xzero vin gate 0 weitrak_zero
 xpass vin gate run vout 0 weitrak_pass
 xdivider vout fb 0 weitrak_divider
 
