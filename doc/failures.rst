@@ -106,9 +106,11 @@ What remains is the pass gate's own move. The pass device's gate-drain capacitan
 Cc's bottom plates read as ground capacitance
 ---------------------------------------------
 
-The drawn cell puts the whole Cc array, Rf, Rb and Cf over one n-well tied to VIN. Magic still gives the bottom plates of the 16 cap_cmim units their area capacitance to the substrate, 0.50 pF from zero to GND, while it gives the Metal5 outside the MIM areas to the well (build/extracted/weitrak_zero.spice). A Metal1 plane on VIN under the array moved only 71 fF, and Metal1 that wide needs slits, so the plane was dropped again. A scratch run of the schematic with 0.5 pF from zero to GND put Mz 0.240 V off at slow_cold, 0.1 mA and 0.1 ohm, and one with the same capacitance to VIN 0.124 V (signoff sim linestep --schematic, slow_cold). On the extraction the row line_zero_reference reads 0.232 V at slow_cold and 0.185 V at typical, against 0.15 V (signoff sim linestep). In silicon the well under the plates takes that capacitance, so the row stays open with a reason that starts with 'tool:', and the schematic run stands in.
+The drawn cell puts the whole Cc array, Rf, Rb and Cf over one n-well tied to VIN. With the 16 bottom plates drawn as one Metal5 sheet, Magic gave the sheet 0.50 pF to GND and only 48 fF to the well, and the row line_zero_reference read 0.232 V at slow_cold and 0.185 V at typical, 0.1 mA, 0.1 ohm, against 0.15 V (signoff sim linestep on that extraction). A scratch run of the schematic with 0.5 pF from zero to GND gave 0.240 V at slow_cold, and one with the same capacitance to VIN 0.124 V (signoff sim linestep --schematic, slow_cold), so the reference of that capacitance decides the row. A Metal1 plane on VIN under the array moved only 71 fF and needed slits, and was dropped.
+
+Scratch extractions of cap_cmim arrays over a tied well, 64.5 um units at 67 um pitch on one Metal5 sheet, showed the cause. A 3 x 3 array gives 0.29 pF from its bottom plates to the well, and a 4 x 4 array 11 fF to the well and 0.53 pF to the substrate. Magic loses the well under a single Metal5 region of this size. Fix: each unit keeps its own bottom plate, strapped to its neighbours by 4 um Metal5 straps, under one TopMetal1 sheet. The extraction now gives 0.509 pF from zero to VIN and 29 fF to GND, and line_zero_reference reads 0.101, 0.138 and 0.060 V at typical, slow_cold and fast_hot (signoff sim linestep on the extraction).
 
 Output dip after VIN falls
 --------------------------
 
-At slow_cold, 20 mA and 1.5 V the output dipped 43.8 mV about 10 us after VIN fell from 3.6 V (signoff sim linestep, slow_cold, before the repair). The cause is in the bias block. The fast fall takes the beta multiplier's current down for about 10 us (nbias from 0.644 to 0.497 V, the amplifier's bias diode from 0.97 to 0.63 V source-gate). The amplifier's tail and its output cascode bias (1.01 V to 0.51 V) follow, the output sink's drain drops to 0 V, and the amplifier cannot pull the gate from 0.417 V down to the 0.374 V that 20 mA needs until the bias recovers. The output then falls at about 3.5 mV/us. The amplifier's own headroom is not the cause: it holds 55.7 dB at 33 mA and 1.5 V (signoff sim stability, slow_cold). With the repaired zero network, which no longer draws on ibias_zero, the dip is 26.5 mV on the schematic and 29.2 mV on the extraction (signoff sim linestep, slow_cold, with and without --schematic). The bias and the amplifier were not changed here.
+At slow_cold, 20 mA and 1.5 V the output dipped 43.8 mV about 10 us after VIN fell from 3.6 V (signoff sim linestep, slow_cold, before the repair). The cause is in the bias block. The fast fall takes the beta multiplier's current down for about 10 us (nbias from 0.644 to 0.497 V, the amplifier's bias diode from 0.97 to 0.63 V source-gate). The amplifier's tail and its output cascode bias (1.01 V to 0.51 V) follow, the output sink's drain drops to 0 V, and the amplifier cannot pull the gate from 0.417 V down to the 0.374 V that 20 mA needs until the bias recovers. The output then falls at about 3.5 mV/us. The amplifier's own headroom is not the cause: it holds 55.7 dB at 33 mA and 1.5 V (signoff sim stability, slow_cold). With the repaired zero network, which no longer draws on ibias_zero, the dip is 26.5 mV on the schematic and 27.3 mV on the extraction (signoff sim linestep, slow_cold, with and without --schematic). The bias and the amplifier were not changed here.

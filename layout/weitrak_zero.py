@@ -202,15 +202,21 @@ label("VIN", 12.0, VIN_Y, "Metal1", port=True)
 place("rppd", {"w": "1u", "l": "47u", "b": "23", "ps": "0.18u"}, RF_X, RF_Y)
 label("GND", 40.0, TAP_Y, "Metal1", port=True)
 
-# Cc: sixteen units on one Metal5 sheet (zero) under one TopMetal1 sheet (gate)
+# Cc: sixteen units, bottom plates (zero) strapped to their neighbours under one TopMetal1
+# sheet (gate). Straps, not one Metal5 sheet: over a single Metal5 region this large Magic
+# loses the well under it and reads 0.5 pF from zero to ground.
 UNIT, PITCH = 64.5, 67.0
 ARRAY_X, ARRAY_Y = 84.0, 1.0
 for column in range(4):
     for row in range(4):
-        place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, ARRAY_X + column * PITCH, ARRAY_Y + row * PITCH)
+        x, y = ARRAY_X + column * PITCH, ARRAY_Y + row * PITCH
+        place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, y)
+        if column < 3:
+            rect("Metal5", x + UNIT, y + 30.0, x + PITCH, y + 34.0)
+        if row < 3:
+            rect("Metal5", x + 30.0, y + UNIT, x + 34.0, y + PITCH)
 array_right = ARRAY_X + 3 * PITCH + UNIT
 array_top = ARRAY_Y + 3 * PITCH + UNIT
-rect("Metal5", ARRAY_X - 4.0, ARRAY_Y - 0.6, array_right + 0.6, array_top + 0.6)
 rect("TopMetal1", ARRAY_X, ARRAY_Y, array_right, array_top)
 
 # zero: Mz's drain east on Metal3 to Rf and down onto the Metal5 sheet
@@ -219,6 +225,7 @@ mzero.strip_to(1, ZERO_Y)
 via2(mzero.strips[1], ZERO_Y)
 hbus(ZERO_Y, mzero.strips[1], ARRAY_X - 2.0, "Metal3")
 stack(ARRAY_X - 2.0, ZERO_Y, "Metal3", "Metal5")
+rect("Metal5", ARRAY_X - 2.5, ZERO_Y - 2.0, ARRAY_X, ZERO_Y + 2.0)
 via1(RF_ZERO_X, RF_TERMINAL_Y)
 via2(RF_ZERO_X, RF_TERMINAL_Y)
 vbus(RF_ZERO_X, RF_TERMINAL_Y, ZERO_Y, "Metal3")

@@ -91,13 +91,11 @@ Cf (6 pF) carries the pass gate's step to Mz at once, and Rb (1.4 Mohm of rhigh 
 |---|---|---|---|---|
 | zero_tracking, Mz's step 5 and 50 us after each load edge | at least 0.8 | 0.968 | 1.011 | 0.935 |
 | zero_tau | 20 to 50 us | 29.5 us | 38.7 us | 22.2 us |
-| line_deviation, VIN 1.5 to 3.6 V and back | at most 80 mV | 16.6 mV | 29.2 mV | 14.6 mV |
-| line_zero_reference, from 5 us after each VIN edge | at most 0.15 V | 0.185 V | 0.232 V | 0.118 V |
+| line_deviation, VIN 1.5 to 3.6 V and back | at most 80 mV | 13.0 mV | 27.3 mV | 11.5 mV |
+| line_zero_reference, from 5 us after each VIN edge | at most 0.15 V | 0.101 V | 0.138 V | 0.060 V |
 | phase_margin | at least 45 deg | 60.5 deg | 60.3 deg | 60.5 deg |
 | load_undershoot | at most 80 mV | not run | 23.8 mV | 21.2 mV |
-| load_overshoot | at most 80 mV | not run | 25.9 mV | 22.5 mV |
-
-line_zero_reference stays open: Magic gives the Cc plates' capacitance to the substrate although the VIN well lies under them (doc/failures.rst). On the schematic the row reads 0.097, 0.137 and 0.059 V.
+| load_overshoot | at most 80 mV | not run | 25.9 mV | 22.6 mV |
 
 ## Use
 
