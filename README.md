@@ -111,6 +111,24 @@ With the layout key in place, these rows of the regulator were rerun on the extr
 | psrr_10k | at least 40 dB | 53.8 dB | |
 | ground_current, typical | at most 100 uA | 87.3 uA at typical | |
 
+## Tracking zero
+
+weitrak_zero is drawn by layout/weitrak_zero.py (`make gds` builds build/gds/weitrak_zero.gds), and every row of signoff/weitrak.toml simulates its extraction. Its own configuration, signoff/weitrak_zero.toml, passes DRC, LVS and its row drawn_tracking (worst 0.935 at fast_hot) in `signoff run signoff/weitrak_zero.toml`. The cell measures 95,414 um2, most of it the 4 x 4 Cc array. doc/weitrak_zero_layout.png is drawn from the GDS by doc/plot_layout.py.
+
+![weitrak_zero](doc/weitrak_zero_layout.png)
+
+Cf (6 pF) carries the pass gate's step to Mz at once, and Rb (1.4 Mohm of rhigh and 3.2 Mohm of rppd) brings the sensed level in with a time constant of about 30 us. Every capacitance on Mz's gate refers to VIN. The figures below come from the extraction (signoff sim BENCH --corner CORNER).
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| zero_tracking, Mz's step 5 and 50 us after each load edge | at least 0.8 | 0.968 | 1.011 | 0.935 |
+| zero_tau | 20 to 50 us | 29.5 us | 38.7 us | 22.2 us |
+| line_deviation, VIN 1.5 to 3.6 V and back | at most 80 mV | 13.0 mV | 27.3 mV | 11.5 mV |
+| line_zero_reference, from 5 us after each VIN edge | at most 0.15 V | 0.101 V | 0.138 V | 0.060 V |
+| phase_margin | at least 45 deg | 60.5 deg | 60.3 deg | 60.5 deg |
+| load_undershoot | at most 80 mV | not run | 23.8 mV | 21.2 mV |
+| load_overshoot | at most 80 mV | not run | 25.9 mV | 22.6 mV |
+
 ## Use
 
 ```
