@@ -85,7 +85,7 @@ weitrak_amplifier is drawn by layout/weitrak_amplifier.py, which places the kit'
 
 ![weitrak_amplifier layout](doc/weitrak_amplifier_layout.png)
 
-The picture is made from the GDS by doc/layout_png.py. signoff/weitrak_amplifier.toml checks the cell on its own, and its layout key in signoff/weitrak.toml makes every row of the regulator simulate the extraction.
+The picture is made from the GDS by doc/plot_layout.py. signoff/weitrak_amplifier.toml checks the cell on its own, and its layout key in signoff/weitrak.toml makes every row of the regulator simulate the extraction.
 
 | Figure | Value | Run |
 |---|---|---|
