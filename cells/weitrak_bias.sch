@@ -105,60 +105,103 @@ C {lab_pin.sym} 1320 -330 0 1 {name=l56 lab=start_stack}
 C {lab_pin.sym} 1320 -300 0 1 {name=l57 lab=GND}
 C {lab_pin.sym} 1320 -270 0 1 {name=l58 lab=GND}
 T {nand of en_on and ready_b, minimum hv, no static current} 1200 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -550 0 0 {name=Pinject l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -550 0 0 {name=Pinject l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1680 -550 0 0 {name=l59 lab=start_b}
 C {lab_pin.sym} 1720 -580 0 1 {name=l60 lab=VIN}
 C {lab_pin.sym} 1720 -550 0 1 {name=l61 lab=VIN}
-C {lab_pin.sym} 1720 -520 0 1 {name=l62 lab=nbias}
-T {long, lifts nbias with a few uA} 1740 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1720 -520 0 1 {name=l62 lab=start_drive}
+T {long, well under the limiter's current at every corner} 1740 -600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -400 0 0 {name=Nstart_limit l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1720 -520 1720 -430 {lab=start_drive}
+C {lab_pin.sym} 1680 -400 0 0 {name=l123 lab=nbias}
+C {lab_pin.sym} 1720 -400 0 1 {name=l124 lab=GND}
+C {lab_pin.sym} 1720 -370 0 1 {name=l125 lab=GND}
+T {two core units, takes the injector's current once the core runs} 1740 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1950 -400 0 0 {name=Nstart_push l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1930 -400 0 0 {name=l126 lab=start_drive}
+C {lab_pin.sym} 1970 -430 0 1 {name=l127 lab=VIN}
+C {lab_pin.sym} 1970 -400 0 1 {name=l128 lab=GND}
+C {lab_pin.sym} 1970 -370 0 1 {name=l129 lab=nbias}
+T {follower into nbias, long so the core does not overshoot at 3.6 V} 1990 -450 0 0 0.15 0.15 {}
+T {The injector lifts nbias and not pbias, so its current never passes through Pcore_diode into the ready copy.} 1200 -250 0 0 0.15 0.15 {}
 
-T {ready at half current} 0 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=Pready l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {ready at half the final core current} 0 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=Pready l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 250 0 0 {name=l63 lab=pbias}
 C {lab_pin.sym} 20 220 0 1 {name=l64 lab=VIN}
 C {lab_pin.sym} 20 250 0 1 {name=l65 lab=VIN}
 C {lab_pin.sym} 20 280 0 1 {name=l66 lab=ready_sense}
-T {copy of the core current} 40 200 0 0 0.15 0.15 {}
+T {quarter copy of the wide leg} 40 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 400 0 0 {name=Mready_wide1 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -170 400 0 0 {name=l67 lab=nbias}
-C {lab_pin.sym} -130 370 0 1 {name=l68 lab=ready_sense}
-C {lab_pin.sym} -130 400 0 1 {name=l69 lab=GND}
-C {lab_pin.sym} -130 430 0 1 {name=l70 lab=ready_degenerate}
+C {lab_pin.sym} -170 400 0 0 {name=l134 lab=nbias}
+C {lab_pin.sym} -130 370 0 1 {name=l135 lab=ready_sense}
+C {lab_pin.sym} -130 400 0 1 {name=l136 lab=GND}
+C {lab_pin.sym} -130 430 0 1 {name=l137 lab=ready_degenerate}
 C {sg13g2_pr/sg13_hv_nmos.sym} -50 400 0 0 {name=Mready_wide2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -70 400 0 0 {name=l71 lab=nbias}
-C {lab_pin.sym} -30 370 0 1 {name=l72 lab=ready_sense}
-C {lab_pin.sym} -30 400 0 1 {name=l73 lab=GND}
-C {lab_pin.sym} -30 430 0 1 {name=l74 lab=ready_degenerate}
+C {lab_pin.sym} -70 400 0 0 {name=l138 lab=nbias}
+C {lab_pin.sym} -30 370 0 1 {name=l139 lab=ready_sense}
+C {lab_pin.sym} -30 400 0 1 {name=l140 lab=GND}
+C {lab_pin.sym} -30 430 0 1 {name=l141 lab=ready_degenerate}
 C {sg13g2_pr/sg13_hv_nmos.sym} 50 400 0 0 {name=Mready_wide3 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 30 400 0 0 {name=l75 lab=nbias}
-C {lab_pin.sym} 70 370 0 1 {name=l76 lab=ready_sense}
-C {lab_pin.sym} 70 400 0 1 {name=l77 lab=GND}
-C {lab_pin.sym} 70 430 0 1 {name=l78 lab=ready_degenerate}
+C {lab_pin.sym} 30 400 0 0 {name=l142 lab=nbias}
+C {lab_pin.sym} 70 370 0 1 {name=l143 lab=ready_sense}
+C {lab_pin.sym} 70 400 0 1 {name=l144 lab=GND}
+C {lab_pin.sym} 70 430 0 1 {name=l145 lab=ready_degenerate}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 400 0 0 {name=Mready_wide4 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 130 400 0 0 {name=l79 lab=nbias}
-C {lab_pin.sym} 170 370 0 1 {name=l80 lab=ready_sense}
-C {lab_pin.sym} 170 400 0 1 {name=l81 lab=GND}
-C {lab_pin.sym} 170 430 0 1 {name=l82 lab=ready_degenerate}
-T {same unit as the core} -170 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -100 600 0 0 {name=Rready1 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
-C {lab_pin.sym} -100 570 0 0 {name=l83 lab=ready_degenerate}
-C {lab_pin.sym} -100 630 0 0 {name=l84 lab=ready_middle}
-C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=Rready2 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
-C {lab_pin.sym} 100 570 0 0 {name=l85 lab=ready_middle}
-C {lab_pin.sym} 100 630 0 0 {name=l86 lab=GND}
-T {twice Rcore, trips at half current} -100 660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 130 400 0 0 {name=l146 lab=nbias}
+C {lab_pin.sym} 170 370 0 1 {name=l147 lab=ready_sense}
+C {lab_pin.sym} 170 400 0 1 {name=l148 lab=GND}
+C {lab_pin.sym} 170 430 0 1 {name=l149 lab=ready_degenerate}
+T {the core's four units over 12 Rcore: they sink more than the quarter copy below half the final core current and 0.8 of it at the final current, so the copy may lose 25 % before ready stalls} -300 470 0 0 0.15 0.15 {}
+C {lab_pin.sym} -300 570 0 0 {name=l83 lab=ready_degenerate}
+C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=Rready1 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -240 600 0 0 {name=Rready2 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -180 600 0 0 {name=Rready3 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -120 600 0 0 {name=Rready4 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -60 600 0 0 {name=Rready5 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rready6 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -300 760 0 0 {name=Rready7 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -240 760 0 0 {name=Rready8 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -180 760 0 0 {name=Rready9 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -120 760 0 0 {name=Rready10 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -60 760 0 0 {name=Rready11 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 760 0 0 {name=Rready12 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} -300 630 0 0 {name=l150 lab=ready_chain1}
+C {lab_pin.sym} -240 570 0 0 {name=l151 lab=ready_chain1}
+C {lab_pin.sym} -240 630 0 0 {name=l152 lab=ready_chain2}
+C {lab_pin.sym} -180 570 0 0 {name=l153 lab=ready_chain2}
+C {lab_pin.sym} -180 630 0 0 {name=l154 lab=ready_chain3}
+C {lab_pin.sym} -120 570 0 0 {name=l155 lab=ready_chain3}
+C {lab_pin.sym} -120 630 0 0 {name=l156 lab=ready_chain4}
+C {lab_pin.sym} -60 570 0 0 {name=l157 lab=ready_chain4}
+C {lab_pin.sym} -60 630 0 0 {name=l158 lab=ready_chain5}
+C {lab_pin.sym} 0 570 0 0 {name=l159 lab=ready_chain5}
+C {lab_pin.sym} 0 630 0 0 {name=l160 lab=ready_chain6}
+C {lab_pin.sym} -300 730 0 0 {name=l161 lab=ready_chain6}
+C {lab_pin.sym} -300 790 0 0 {name=l162 lab=ready_chain7}
+C {lab_pin.sym} -240 730 0 0 {name=l163 lab=ready_chain7}
+C {lab_pin.sym} -240 790 0 0 {name=l164 lab=ready_chain8}
+C {lab_pin.sym} -180 730 0 0 {name=l165 lab=ready_chain8}
+C {lab_pin.sym} -180 790 0 0 {name=l166 lab=ready_chain9}
+C {lab_pin.sym} -120 730 0 0 {name=l167 lab=ready_chain9}
+C {lab_pin.sym} -120 790 0 0 {name=l168 lab=ready_chain10}
+C {lab_pin.sym} -60 730 0 0 {name=l169 lab=ready_chain10}
+C {lab_pin.sym} -60 790 0 0 {name=l170 lab=ready_chain11}
+C {lab_pin.sym} 0 730 0 0 {name=l171 lab=ready_chain11}
+C {lab_pin.sym} 0 790 0 0 {name=l172 lab=GND}
+T {twelve units of Rcore} -300 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=Nready_reset l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 380 400 0 0 {name=l87 lab=en_off}
 C {lab_pin.sym} 420 370 0 1 {name=l88 lab=ready_sense}
 C {lab_pin.sym} 420 400 0 1 {name=l89 lab=GND}
 C {lab_pin.sym} 420 430 0 1 {name=l90 lab=GND}
 T {holds ready low when off} 440 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 250 0 0 {name=Pready_sense l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 250 0 0 {name=Pready_sense l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 680 250 0 0 {name=l91 lab=ready_sense}
 C {lab_pin.sym} 720 220 0 1 {name=l92 lab=VIN}
 C {lab_pin.sym} 720 250 0 1 {name=l93 lab=VIN}
 C {lab_pin.sym} 720 280 0 1 {name=l94 lab=ready_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=Nready_sense l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=Nready_sense l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 680 400 0 0 {name=l95 lab=ready_sense}
 C {lab_pin.sym} 720 370 0 1 {name=l96 lab=ready_b}
 C {lab_pin.sym} 720 400 0 1 {name=l97 lab=GND}
@@ -173,7 +216,13 @@ C {lab_pin.sym} 930 400 0 0 {name=l103 lab=ready_b}
 C {lab_pin.sym} 970 370 0 1 {name=l104 lab=ready}
 C {lab_pin.sym} 970 400 0 1 {name=l105 lab=GND}
 C {lab_pin.sym} 970 430 0 1 {name=l106 lab=GND}
-T {two minimum hv inverters} 700 470 0 0 0.15 0.15 {}
+T {first inverter skewed low, so ready_sense need not climb to VIN / 2} 700 470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 250 0 0 {name=Pready_hold l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 380 250 0 0 {name=l180 lab=ready_b}
+C {lab_pin.sym} 420 220 0 1 {name=l181 lab=VIN}
+C {lab_pin.sym} 420 250 0 1 {name=l182 lab=VIN}
+C {lab_pin.sym} 420 280 0 1 {name=l183 lab=ready_sense}
+T {A weak hold makes ready snap once tripped. A strong one kicked nbias through the sink's drain overlap and the core read twice its final current as ready rose.} 400 150 0 0 0.15 0.15 {}
 
 T {sink outputs, units of the core diode} 1200 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=Msink_amp l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=18.2p ad=15.2p ps=103.6u pd=83.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

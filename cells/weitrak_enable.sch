@@ -152,11 +152,11 @@ C {lab_pin.sym} 470 250 0 1 {name=l62 lab=GND}
 C {lab_pin.sym} 470 280 0 1 {name=l63 lab=GND}
 T {mirror load, long for matching} 250 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 250 0 0 {name=Nvin_compare_reset l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 630 250 0 0 {name=l64 lab=en_off}
+C {lab_pin.sym} 630 250 0 0 {name=l64 lab=ready_b}
 C {lab_pin.sym} 670 220 0 1 {name=l65 lab=vin_compare}
 C {lab_pin.sym} 670 250 0 1 {name=l66 lab=GND}
 C {lab_pin.sym} 670 280 0 1 {name=l67 lab=GND}
-T {no floating gate while off} 690 300 0 0 0.15 0.15 {}
+T {holds the output low until the bias is ready, so the mirror is set up before the comparator decides} 690 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=Pvin_load l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 880 100 0 0 {name=l68 lab=ibias_enable}
 C {lab_pin.sym} 920 70 0 1 {name=l69 lab=VIN}
@@ -170,11 +170,11 @@ C {lab_pin.sym} 920 250 0 1 {name=l74 lab=GND}
 C {lab_pin.sym} 920 280 0 1 {name=l75 lab=GND}
 T {wide against its 0.125 uA load} 940 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 100 0 0 {name=Pvin_reset l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1130 100 0 0 {name=l76 lab=en_on}
+C {lab_pin.sym} 1130 100 0 0 {name=l76 lab=ready}
 C {lab_pin.sym} 1170 70 0 1 {name=l77 lab=VIN}
 C {lab_pin.sym} 1170 100 0 1 {name=l78 lab=VIN}
 C {lab_pin.sym} 1170 130 0 1 {name=l79 lab=vin_low}
-T {invalid while off} 1190 50 0 0 0.15 0.15 {}
+T {invalid until the bias is ready} 1190 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 100 0 0 {name=Cvin_follow model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 70 0 0 {name=l80 lab=VIN}
 C {lab_pin.sym} 1350 130 0 0 {name=l81 lab=vin_low}
@@ -234,11 +234,11 @@ C {lab_pin.sym} 470 900 0 1 {name=l112 lab=GND}
 C {lab_pin.sym} 470 930 0 1 {name=l113 lab=GND}
 T {mirror load, long for matching} 250 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 900 0 0 {name=Nvref_compare_reset l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 630 900 0 0 {name=l114 lab=en_off}
+C {lab_pin.sym} 630 900 0 0 {name=l114 lab=ready_b}
 C {lab_pin.sym} 670 870 0 1 {name=l115 lab=vref_compare}
 C {lab_pin.sym} 670 900 0 1 {name=l116 lab=GND}
 C {lab_pin.sym} 670 930 0 1 {name=l117 lab=GND}
-T {no floating gate while off} 690 950 0 0 0.15 0.15 {}
+T {holds the output low until the bias is ready} 690 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 750 0 0 {name=Pvref_load l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 880 750 0 0 {name=l118 lab=ibias_enable}
 C {lab_pin.sym} 920 720 0 1 {name=l119 lab=VIN}
@@ -252,11 +252,11 @@ C {lab_pin.sym} 920 900 0 1 {name=l124 lab=GND}
 C {lab_pin.sym} 920 930 0 1 {name=l125 lab=GND}
 T {wide against its 0.125 uA load} 940 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1450 750 0 0 {name=Pvref_reset l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1430 750 0 0 {name=l126 lab=en_on}
+C {lab_pin.sym} 1430 750 0 0 {name=l126 lab=ready}
 C {lab_pin.sym} 1470 720 0 1 {name=l127 lab=VIN}
 C {lab_pin.sym} 1470 750 0 1 {name=l128 lab=VIN}
 C {lab_pin.sym} 1470 780 0 1 {name=l129 lab=vref_low}
-T {invalid while off} 1490 700 0 0 0.15 0.15 {}
+T {invalid until the bias is ready} 1490 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 900 0 0 {name=Cvref_follow model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 870 0 0 {name=l130 lab=VIN}
 C {lab_pin.sym} 1350 930 0 0 {name=l131 lab=vref_low}
@@ -325,10 +325,22 @@ C {lab_pin.sym} 2820 -300 0 1 {name=l168 lab=GND}
 C {lab_pin.sym} 2820 -270 0 1 {name=l169 lab=GND}
 T {twice minimum, drives the pass pull-up} 2760 -240 0 0 0.15 0.15 {}
 
-T {wire loads, routes across the macro} 2100 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 100 0 0 {name=Cwire_en_on model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2100 70 0 0 {name=l170 lab=en_on}
-C {lab_pin.sym} 2100 130 0 0 {name=l171 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1950 100 0 0 {name=Pready_invert l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1950 200 0 0 {name=Nready_invert l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1930 100 1930 200 {lab=ready}
+N 1970 130 1970 170 {lab=ready_b}
+C {lab_pin.sym} 1930 150 0 0 {name=l178 lab=ready}
+C {lab_pin.sym} 1970 150 0 1 {name=l179 lab=ready_b}
+C {lab_pin.sym} 1970 70 0 1 {name=l180 lab=VIN}
+C {lab_pin.sym} 1970 100 0 1 {name=l181 lab=VIN}
+C {lab_pin.sym} 1970 200 0 1 {name=l182 lab=GND}
+C {lab_pin.sym} 1970 230 0 1 {name=l183 lab=GND}
+T {minimum hv inverter, ready_b for the comparator resets} 1900 260 0 0 0.15 0.15 {}
+
+T {wire loads, routes across the macro} 2300 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 2300 100 0 0 {name=Cwire_en_on model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2300 70 0 0 {name=l170 lab=en_on}
+C {lab_pin.sym} 2300 130 0 0 {name=l171 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 2250 100 0 0 {name=Cwire_en_off model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 2250 70 0 0 {name=l172 lab=en_off}
 C {lab_pin.sym} 2250 130 0 0 {name=l173 lab=GND}

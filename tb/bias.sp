@@ -31,7 +31,7 @@ rload vout 0 60
 .nodeset v(xbias.ready_b)={vdd} v(xbias.start_b)={vdd} v(xbias.nbias)=0 v(vout)=0 v(fb)=0
 
 .control
-save i(vmeter) v(en) v(ready) v(run)
+save i(vmeter) v(en) v(ready) v(run) v(vin) v(xbias.degenerate)
 tran 0.02u 80u 0 0.1u
 let ibias = i(vmeter)
 meas tran ibias_final avg ibias from=70u to=80u
@@ -41,6 +41,17 @@ meas tran bias_time when ibias=$&target rise=last
 let start_us = 1e6*(bias_time - enable_time)
 let ibias_ua = 1e6*ibias_final
 echo "start_us = $&start_us"
+
+* the core current when ready rises, against its final value, read as the drop across Rcore
+let ready_share = v(ready)/v(vin)
+meas tran ready_time when ready_share=0.5 rise=1
+meas tran core_ready find v(xbias.degenerate) at=ready_time
+meas tran core_final avg v(xbias.degenerate) from=70u to=80u
+meas tran ibias_ready find ibias at=ready_time
+let ready_fraction = core_ready/core_final
+let ready_amplifier_fraction = ibias_ready/ibias_final
+echo "ready_amplifier_fraction = $&ready_amplifier_fraction"
+echo "ready_fraction = $&ready_fraction"
 echo "ibias_ua = $&ibias_ua"
 .endc
 .end
