@@ -16,53 +16,66 @@ C {opin.sym} -800 -420 0 0 {name=p8 lab=run_b}
 C {iopin.sym} -800 -380 0 0 {name=p9 lab=ibias_enable}
 C {iopin.sym} -800 -340 0 0 {name=p10 lab=GND}
 
-T {EN input} 0 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -550 0 0 {name=Pen_load1 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -20 -550 0 0 {name=l1 lab=GND}
-C {lab_pin.sym} 20 -580 0 1 {name=l2 lab=VIN}
-C {lab_pin.sym} 20 -550 0 1 {name=l3 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -460 0 0 {name=Pen_load2 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 20 -520 20 -490 {lab=en_load_middle}
-C {lab_pin.sym} -20 -460 0 0 {name=l4 lab=GND}
-C {lab_pin.sym} 20 -460 0 1 {name=l5 lab=VIN}
-T {long load in two halves, under 0.3 uA at 3.6 V} 60 -620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=Nen_input l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 20 -430 20 -370 {lab=en_sense}
-C {lab_pin.sym} 20 -400 0 1 {name=l6 lab=en_sense}
-C {lab_pin.sym} -20 -340 0 0 {name=l7 lab=EN}
-C {lab_pin.sym} 20 -340 0 1 {name=l8 lab=GND}
-C {lab_pin.sym} 20 -310 0 1 {name=l9 lab=GND}
-T {narrow and long, trips near the hv threshold} 60 -300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 -460 0 0 {name=Pen_hysteresis l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 230 -460 0 0 {name=l10 lab=en_on}
-C {lab_pin.sym} 270 -490 0 1 {name=l11 lab=VIN}
-C {lab_pin.sym} 270 -460 0 1 {name=l12 lab=VIN}
-C {lab_pin.sym} 270 -430 0 1 {name=l13 lab=en_sense}
-T {extra pull-up while off raises the on trip} 290 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=Cen_follow model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} -200 -430 0 0 {name=l14 lab=VIN}
-C {lab_pin.sym} -200 -370 0 0 {name=l15 lab=en_sense}
+T {EN input: two EN-driven currents compared, so the trip follows neither VIN nor temperature} -300 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 1 {name=Pen_diode l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 -630 0 0 {name=l1 lab=VIN}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=VIN}
+C {lab_pin.sym} 20 -600 0 1 {name=l3 lab=en_reference}
+N -20 -570 -20 -520 {lab=en_reference}
+C {lab_pin.sym} -20 -545 0 0 {name=l4 lab=en_reference}
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 -490 0 0 {name=Nen_reference l=24u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=3.64p ad=3.04p ps=23.64u pd=19.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -60 -490 0 0 {name=l5 lab=EN}
+C {lab_pin.sym} -20 -490 0 1 {name=l6 lab=GND}
+C {sg13g2_pr/rhigh.sym} -20 -400 0 0 {name=Ren w=0.5u l=60u b=8 m=1 model=rhigh body=GND spiceprefix=X}
+N -20 -460 -20 -430 {lab=en_degenerate}
+C {lab_pin.sym} -20 -370 0 0 {name=l7 lab=GND}
+T {eight units of Nen_input over 1.6 Mohm: the input sinks more than this leg once EN passes about 0.75 V, at 0.08 to 0.3 uA} -300 -330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 -600 0 0 {name=Pen_mirror l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 230 -600 0 0 {name=l8 lab=en_reference}
+C {lab_pin.sym} 270 -630 0 1 {name=l9 lab=VIN}
+C {lab_pin.sym} 270 -600 0 1 {name=l10 lab=VIN}
+N 270 -570 270 -520 {lab=en_sense}
+C {lab_pin.sym} 270 -545 0 1 {name=l11 lab=en_sense}
+T {matches the diode} 290 -650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 -490 0 0 {name=Nen_input l=24u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 230 -490 0 0 {name=l12 lab=EN}
+C {lab_pin.sym} 270 -490 0 1 {name=l13 lab=GND}
+C {lab_pin.sym} 270 -460 0 1 {name=l14 lab=GND}
+T {long, in moderate inversion at the trip, where its drift over temperature cancels} 290 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 -600 0 0 {name=Pen_hysteresis l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 430 -600 0 0 {name=l15 lab=en_reference}
+C {lab_pin.sym} 470 -630 0 1 {name=l16 lab=VIN}
+C {lab_pin.sym} 470 -600 0 1 {name=l17 lab=VIN}
+N 470 -570 470 -530 {lab=en_hysteresis}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 -500 0 0 {name=Pen_release l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 430 -500 0 0 {name=l18 lab=en_on}
+C {lab_pin.sym} 470 -500 0 1 {name=l19 lab=VIN}
+C {lab_pin.sym} 470 -470 0 1 {name=l20 lab=en_sense}
+T {a quarter copy more pull-up while off raises the on trip} 490 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=Cen_follow model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 -430 0 0 {name=l214 lab=VIN}
+C {lab_pin.sym} -200 -370 0 0 {name=l215 lab=en_sense}
 T {keeps en_sense at VIN while VIN ramps with EN low} -420 -330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 550 -460 0 0 {name=Pen_on l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 550 -360 0 0 {name=Nen_on l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 530 -460 530 -360 {lab=en_sense}
 N 570 -430 570 -390 {lab=en_on}
-C {lab_pin.sym} 530 -410 0 0 {name=l16 lab=en_sense}
-C {lab_pin.sym} 570 -410 0 1 {name=l17 lab=en_on}
-C {lab_pin.sym} 570 -490 0 1 {name=l18 lab=VIN}
-C {lab_pin.sym} 570 -460 0 1 {name=l19 lab=VIN}
-C {lab_pin.sym} 570 -360 0 1 {name=l20 lab=GND}
-C {lab_pin.sym} 570 -330 0 1 {name=l21 lab=GND}
+C {lab_pin.sym} 530 -410 0 0 {name=l200 lab=en_sense}
+C {lab_pin.sym} 570 -410 0 1 {name=l201 lab=en_on}
+C {lab_pin.sym} 570 -490 0 1 {name=l202 lab=VIN}
+C {lab_pin.sym} 570 -460 0 1 {name=l203 lab=VIN}
+C {lab_pin.sym} 570 -360 0 1 {name=l204 lab=GND}
+C {lab_pin.sym} 570 -330 0 1 {name=l205 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -460 0 0 {name=Pen_off l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -360 0 0 {name=Nen_off l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 780 -460 780 -360 {lab=en_on}
 N 820 -430 820 -390 {lab=en_off}
-C {lab_pin.sym} 780 -410 0 0 {name=l22 lab=en_on}
-C {lab_pin.sym} 820 -410 0 1 {name=l23 lab=en_off}
-C {lab_pin.sym} 820 -490 0 1 {name=l24 lab=VIN}
-C {lab_pin.sym} 820 -460 0 1 {name=l25 lab=VIN}
-C {lab_pin.sym} 820 -360 0 1 {name=l26 lab=GND}
-C {lab_pin.sym} 820 -330 0 1 {name=l27 lab=GND}
+C {lab_pin.sym} 780 -410 0 0 {name=l206 lab=en_on}
+C {lab_pin.sym} 820 -410 0 1 {name=l207 lab=en_off}
+C {lab_pin.sym} 820 -490 0 1 {name=l208 lab=VIN}
+C {lab_pin.sym} 820 -460 0 1 {name=l209 lab=VIN}
+C {lab_pin.sym} 820 -360 0 1 {name=l210 lab=GND}
+C {lab_pin.sym} 820 -330 0 1 {name=l211 lab=GND}
 T {two minimum hv inverters} 550 -300 0 0 0.15 0.15 {}
 
 T {comparator bias} 1200 -700 0 0 0.3 0.3 {}
@@ -170,11 +183,11 @@ C {lab_pin.sym} 920 250 0 1 {name=l74 lab=GND}
 C {lab_pin.sym} 920 280 0 1 {name=l75 lab=GND}
 T {wide against its 0.125 uA load} 940 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 100 0 0 {name=Pvin_reset l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1130 100 0 0 {name=l76 lab=ready}
+C {lab_pin.sym} 1130 100 0 0 {name=l76 lab=ready_late}
 C {lab_pin.sym} 1170 70 0 1 {name=l77 lab=VIN}
 C {lab_pin.sym} 1170 100 0 1 {name=l78 lab=VIN}
 C {lab_pin.sym} 1170 130 0 1 {name=l79 lab=vin_low}
-T {invalid until the bias is ready} 1190 50 0 0 0.15 0.15 {}
+T {invalid until 1 us after ready} 1190 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 100 0 0 {name=Cvin_follow model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 70 0 0 {name=l80 lab=VIN}
 C {lab_pin.sym} 1350 130 0 0 {name=l81 lab=vin_low}
@@ -252,11 +265,11 @@ C {lab_pin.sym} 920 900 0 1 {name=l124 lab=GND}
 C {lab_pin.sym} 920 930 0 1 {name=l125 lab=GND}
 T {wide against its 0.125 uA load} 940 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1450 750 0 0 {name=Pvref_reset l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1430 750 0 0 {name=l126 lab=ready}
+C {lab_pin.sym} 1430 750 0 0 {name=l126 lab=ready_late}
 C {lab_pin.sym} 1470 720 0 1 {name=l127 lab=VIN}
 C {lab_pin.sym} 1470 750 0 1 {name=l128 lab=VIN}
 C {lab_pin.sym} 1470 780 0 1 {name=l129 lab=vref_low}
-T {invalid until the bias is ready} 1490 700 0 0 0.15 0.15 {}
+T {invalid until 1 us after ready} 1490 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 900 0 0 {name=Cvref_follow model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 870 0 0 {name=l130 lab=VIN}
 C {lab_pin.sym} 1350 930 0 0 {name=l131 lab=vref_low}
@@ -336,6 +349,38 @@ C {lab_pin.sym} 1970 100 0 1 {name=l181 lab=VIN}
 C {lab_pin.sym} 1970 200 0 1 {name=l182 lab=GND}
 C {lab_pin.sym} 1970 230 0 1 {name=l183 lab=GND}
 T {minimum hv inverter, ready_b for the comparator resets} 1900 260 0 0 0.15 0.15 {}
+
+T {ready delayed by about 1 us} 1900 400 0 0 0.3 0.3 {}
+T {The comparators' tails start with the bias and need about a microsecond to settle, so their outputs count only after this delay. Without it, vin_ok pulsed high at VIN 1.2 V, fast_hot and -40 C.} 1900 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1950 550 0 0 {name=Rready_delay w=0.5u l=50u b=9 m=1 model=rhigh body=GND spiceprefix=X}
+C {lab_pin.sym} 1950 520 0 0 {name=l184 lab=ready}
+C {lab_pin.sym} 1950 580 0 0 {name=l185 lab=ready_delayed}
+T {1.5 Mohm} 1990 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 680 0 0 {name=Cready_delay model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1950 650 0 0 {name=l186 lab=ready_delayed}
+C {lab_pin.sym} 1950 710 0 0 {name=l187 lab=GND}
+T {0.6 pF} 1990 670 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 550 0 0 {name=Pready_delayed l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 650 0 0 {name=Nready_delayed l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2180 550 2180 650 {lab=ready_delayed}
+N 2220 580 2220 620 {lab=ready_late_b}
+C {lab_pin.sym} 2180 600 0 0 {name=l188 lab=ready_delayed}
+C {lab_pin.sym} 2220 600 0 1 {name=l189 lab=ready_late_b}
+C {lab_pin.sym} 2220 520 0 1 {name=l190 lab=VIN}
+C {lab_pin.sym} 2220 550 0 1 {name=l191 lab=VIN}
+C {lab_pin.sym} 2220 650 0 1 {name=l192 lab=GND}
+C {lab_pin.sym} 2220 680 0 1 {name=l193 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 550 0 0 {name=Pready_late l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 650 0 0 {name=Nready_late l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2380 550 2380 650 {lab=ready_late_b}
+N 2420 580 2420 620 {lab=ready_late}
+C {lab_pin.sym} 2380 600 0 0 {name=l194 lab=ready_late_b}
+C {lab_pin.sym} 2420 600 0 1 {name=l195 lab=ready_late}
+C {lab_pin.sym} 2420 520 0 1 {name=l196 lab=VIN}
+C {lab_pin.sym} 2420 550 0 1 {name=l197 lab=VIN}
+C {lab_pin.sym} 2420 650 0 1 {name=l198 lab=GND}
+C {lab_pin.sym} 2420 680 0 1 {name=l199 lab=GND}
+T {two minimum hv inverters} 2200 720 0 0 0.15 0.15 {}
 
 T {wire loads, routes across the macro} 2300 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2300 100 0 0 {name=Cwire_en_on model=cparasitic C=50f spiceprefix=X}

@@ -1,9 +1,9 @@
 weitrak EN trip against VIN, and the VIN-valid and VREF-valid thresholds
 .include $ROOT/spice/weitrak.spice
 .param supply=1.5 supply_final=1.5 reference_start=0.5
-.param enable_delay=10u enable_rise=140u enable_final=1.6
+.param enable_delay=10u enable_rise=240u enable_final=1.4
 
-* EN and VREF ramp at 10 mV/us and VIN at 3.2 mV/us, so each trip is read quasi-statically
+* EN ramps at 5 mV/us, VREF at 10 mV/us and VIN at 3.2 mV/us, so each trip is read quasi-statically
 vsupply supply 0 pwl(0 {supply} 20u {supply} 150u {supply_final})
 rsupply supply vin 0.05
 venable enable_source 0 pwl(0 0.2 {enable_delay} 0.2 {enable_delay+enable_rise} {enable_final})
@@ -28,11 +28,11 @@ rload vout 0 12k
 .control
 save v(en) v(vin) v(vref) v(xdut.xcore.en_on) v(xdut.xcore.xenable.vin_ok) v(xdut.xcore.xenable.vref_ok)
 
-* EN from 0.2 V to 1.3 V at VIN 1.5 V
+* EN from 0.2 V to 1.4 V at VIN 1.5 V
 alterparam supply=1.5
 alterparam supply_final=1.5
 reset
-tran 0.1u 150u
+tran 0.1u 250u
 meas tran trip_time when v(xdut.xcore.en_on)=0.75 rise=1
 meas tran en_trip_low_v find v(en) at=trip_time
 set trip_low = "$&en_trip_low_v"
@@ -41,7 +41,7 @@ set trip_low = "$&en_trip_low_v"
 alterparam supply=3.6
 alterparam supply_final=3.6
 reset
-tran 0.1u 150u
+tran 0.1u 250u
 meas tran trip_time when v(xdut.xcore.en_on)=1.8 rise=1
 meas tran en_trip_high_v find v(en) at=trip_time
 let en_trip_move_v = abs(en_trip_high_v - $trip_low)

@@ -5,7 +5,7 @@ weitrak wake-up from EN, and run held low below the VIN-valid threshold
 vsupply supply 0 {supply}
 rsupply supply vin 0.05
 
-* EN through its source resistance with a 1 us edge
+* EN through its source resistance with a 1 us edge; the bias takes up to 15 us at 1.5 V and -40 C
 venable enable_source 0 pwl(0 0.4 2u 0.4 3u 1.1)
 renable enable_source en 1k
 vreference reference_source 0 0.5
@@ -29,7 +29,7 @@ rload vout 0 12k
 save v(en) v(vin) v(xdut.xcore.run)
 
 * wake-up at the corner's supply
-tran 0.02u 15u
+tran 0.02u 30u
 meas tran enable_time when v(en)=0.75 rise=1
 let run_share = v(xdut.xcore.run)/v(vin)
 meas tran run_time when run_share=0.5 rise=1
@@ -39,7 +39,7 @@ echo "wake_us = $&wake_us"
 * VIN at 1.25 V, below the VIN-valid threshold: run stays low
 alterparam supply=1.25
 reset
-tran 0.02u 15u
+tran 0.02u 30u
 let run_share = v(xdut.xcore.run)/v(vin)
 meas tran run_peak max run_share
 let run_low_peak_pct = 100*run_peak
