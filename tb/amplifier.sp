@@ -11,7 +11,7 @@ rreference reference_source vref 10k
 * the wake-up cells and bias as in the regulator
 xenable vin en vref ready en_on en_off run run_b ibias_enable 0 weitrak_enable
 xbias vin en_on en_off ready ibias_amp ibias_zero ibias_ss ibias_enable 0 weitrak_bias
-xsoftstart vin ibias_ss en_on run run_b ss 0 weitrak_softstart
+xsoftstart vin ibias_ss en_on en_off run run_b pass_out ss 0 weitrak_softstart
 
 * fb from a 1.2 V source through the divider itself, so it sees the divider's impedance
 vdrive drive 0 dc 1.2 ac 1

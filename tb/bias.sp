@@ -14,7 +14,7 @@ rreference reference_source vref 10k
 xenable vin en vref ready en_on en_off run run_b ibias_enable 0 weitrak_enable
 xbias vin en_on en_off ready bias_meter ibias_zero ibias_ss ibias_enable 0 weitrak_bias
 vmeter ibias_amp bias_meter 0
-xsoftstart vin ibias_ss en_on run run_b ss 0 weitrak_softstart
+xsoftstart vin ibias_ss en_on en_off run run_b vout ss 0 weitrak_softstart
 xamplifier vin vref ss fb ibias_amp en_on gate 0 weitrak_amplifier
 xzero vin gate ibias_zero en_on 0 weitrak_zero
 xpass vin gate run vout 0 weitrak_pass
