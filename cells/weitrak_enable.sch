@@ -52,6 +52,47 @@ C {lab_pin.sym} 430 -500 0 0 {name=l18 lab=en_on}
 C {lab_pin.sym} 470 -500 0 1 {name=l19 lab=VIN}
 C {lab_pin.sym} 470 -470 0 1 {name=l20 lab=en_sense}
 T {a quarter copy more pull-up while off raises the on trip} 490 -560 0 0 0.15 0.15 {}
+T {fast off while running} 1000 -1100 0 0 0.3 0.3 {}
+T {With EN driven quickly to its low level, the compared currents collapse to femtoamperes before en_sense has risen, and at -40 C the regulator stayed on for tens of microseconds. While running, a biased leg senses EN below about 0.65 V and pulls en_sense up at once.} 1000 -1060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -950 0 0 {name=Poff_load l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 -950 0 0 {name=l301 lab=ibias_enable}
+C {lab_pin.sym} 1020 -980 0 1 {name=l302 lab=VIN}
+C {lab_pin.sym} 1020 -950 0 1 {name=l303 lab=VIN}
+N 1020 -920 1020 -880 {lab=en_low_sense}
+C {lab_pin.sym} 1020 -900 0 1 {name=l323 lab=en_low_sense}
+T {one unit, 0.125 uA} 1040 -990 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -850 0 0 {name=Noff_sense l=24u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=3.64p ad=3.04p ps=23.64u pd=19.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 980 -850 0 0 {name=l304 lab=EN}
+C {lab_pin.sym} 1020 -850 0 1 {name=l305 lab=GND}
+C {lab_pin.sym} 1020 -820 0 1 {name=l306 lab=GND}
+T {eight units of Nen_input: trips 60 to 100 mV under the on trip} 1040 -800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 -850 0 0 {name=Noff_reset l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1230 -850 0 0 {name=l307 lab=en_off}
+C {lab_pin.sym} 1270 -880 0 1 {name=l308 lab=en_low_sense}
+C {lab_pin.sym} 1270 -850 0 1 {name=l309 lab=GND}
+C {lab_pin.sym} 1270 -820 0 1 {name=l310 lab=GND}
+T {no floating gate while off} 1290 -800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -950 0 0 {name=Poff_invert l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -850 0 0 {name=Noff_invert l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1480 -950 1480 -850 {lab=en_low_sense}
+N 1520 -920 1520 -880 {lab=en_force_b}
+C {lab_pin.sym} 1480 -900 0 0 {name=l311 lab=en_low_sense}
+C {lab_pin.sym} 1520 -900 0 1 {name=l312 lab=en_force_b}
+C {lab_pin.sym} 1520 -980 0 1 {name=l313 lab=VIN}
+C {lab_pin.sym} 1520 -950 0 1 {name=l314 lab=VIN}
+C {lab_pin.sym} 1520 -850 0 1 {name=l315 lab=GND}
+C {lab_pin.sym} 1520 -820 0 1 {name=l316 lab=GND}
+T {minimum hv inverter} 1480 -790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -950 0 0 {name=Pen_force_enable l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1730 -950 0 0 {name=l317 lab=en_off}
+C {lab_pin.sym} 1770 -980 0 1 {name=l318 lab=VIN}
+C {lab_pin.sym} 1770 -950 0 1 {name=l319 lab=VIN}
+N 1770 -920 1770 -880 {lab=en_force_source}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -850 0 0 {name=Pen_force l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1730 -850 0 0 {name=l320 lab=en_force_b}
+C {lab_pin.sym} 1770 -850 0 1 {name=l321 lab=VIN}
+C {lab_pin.sym} 1770 -820 0 1 {name=l322 lab=en_sense}
+T {pulls en_sense up, only while en_on is high} 1790 -900 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=Cen_follow model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 0 {name=l214 lab=VIN}
 C {lab_pin.sym} -200 -370 0 0 {name=l215 lab=en_sense}

@@ -32,9 +32,20 @@ rload vout 0 {rload}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
 
 .control
-save v(vout) i(vsupply)
+save v(vout) i(vsupply) v(en) v(vin) v(xdut.xcore.run)
+* turn-off delay from EN falling through 0.75 V to run falling, EN low for 20 us at 20 mA
+alterparam off_time=20u
+reset
+tran 0.05u 40u 0 0.2u
+let run_share = v(xdut.xcore.run)/v(vin)
+meas tran enable_fall when v(en)=0.75 fall=1
+meas tran run_fall when run_share=0.5 fall=1
+let off_delay_us = 1e6*(run_fall - enable_fall)
+echo "off_delay_us = $&off_delay_us"
+
 set iin_worst = 0
 set vout_worst = 0
+set settled_worst = 2
 
 * EN low for 1, 10, 30 and 100 us at 20 mA and at 0.1 mA; each restart runs 170 us past EN rising
 foreach load 60 12k
@@ -44,10 +55,15 @@ foreach load 60 12k
     reset
     let restart_time = 12e-6 + $off
     let stop_time = restart_time + 170e-6
-    tran 0.05u $&stop_time 0 0.2u
+    let settle_from = stop_time - 10e-6
+    set restart_time = "$&restart_time"
+    set stop_time = "$&stop_time"
+    set settle_from = "$&settle_from"
+    tran 0.05u $stop_time 0 0.2u
     let iin = -i(vsupply)
-    meas tran iin_peak max iin from=$&restart_time to=$&stop_time
-    meas tran vout_peak max v(vout) from=$&restart_time to=$&stop_time
+    meas tran iin_peak max iin from=$restart_time to=$stop_time
+    meas tran vout_peak max v(vout) from=$restart_time to=$stop_time
+    meas tran vout_settled avg v(vout) from=$settle_from to=$stop_time
     let iin_high = $iin_worst
     if iin_peak > iin_high
       let iin_high = iin_peak
@@ -56,13 +72,20 @@ foreach load 60 12k
     if vout_peak > vout_high
       let vout_high = vout_peak
     end
+    let settled_low = $settled_worst
+    if vout_settled < settled_low
+      let settled_low = vout_settled
+    end
     set iin_worst = "$&iin_high"
     set vout_worst = "$&vout_high"
+    set settled_worst = "$&settled_low"
   end
 end
 let restart_iin_peak_ma = 1000*$iin_worst
 let restart_vout_peak_v = $vout_worst
 echo "restart_iin_peak_ma = $&restart_iin_peak_ma"
 echo "restart_vout_peak_v = $&restart_vout_peak_v"
+let restart_vout_settled_v = $settled_worst
+echo "restart_vout_settled_v = $&restart_vout_settled_v"
 .endc
 .end
