@@ -24,10 +24,16 @@ C {lab_pin.sym} 20 -550 0 1 {name=l4 lab=ibias_ss}
 T {two units of the ramp device} -260 -620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 250 -550 0 0 {name=Pramp l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 230 -550 0 0 {name=l5 lab=ibias_ss}
-C {lab_pin.sym} 270 -580 0 1 {name=l6 lab=VIN}
+C {lab_pin.sym} 270 -580 0 1 {name=l6 lab=ramp_source}
 C {lab_pin.sym} 270 -550 0 1 {name=l7 lab=VIN}
 C {lab_pin.sym} 270 -520 0 1 {name=l8 lab=ramp}
 T {one unit, half of ibias_ss} 290 -620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 -680 0 0 {name=Pramp_enable l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 230 -680 0 0 {name=l79 lab=run_b}
+C {lab_pin.sym} 270 -710 0 1 {name=l80 lab=VIN}
+C {lab_pin.sym} 270 -680 0 1 {name=l81 lab=VIN}
+N 270 -650 270 -580 {lab=ramp_source}
+T {ramp current only while run is high, or it lifts the tracked ramp above the tap} 290 -720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -250 -550 0 0 {name=Pss_disable l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -270 -550 0 0 {name=l9 lab=en_on}
 C {lab_pin.sym} -230 -580 0 1 {name=l10 lab=VIN}
