@@ -117,7 +117,7 @@ C {lab_pin.sym} 1680 -400 0 0 {name=l123 lab=nbias}
 C {lab_pin.sym} 1720 -400 0 1 {name=l124 lab=GND}
 C {lab_pin.sym} 1720 -370 0 1 {name=l125 lab=GND}
 T {two core units, takes the injector's current once the core runs} 1740 -350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1950 -400 0 0 {name=Nstart_push l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1950 -400 0 0 {name=Nstart_push l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1930 -400 0 0 {name=l126 lab=start_drive}
 C {lab_pin.sym} 1970 -430 0 1 {name=l127 lab=VIN}
 C {lab_pin.sym} 1970 -400 0 1 {name=l128 lab=GND}
@@ -217,6 +217,10 @@ C {lab_pin.sym} 970 370 0 1 {name=l104 lab=ready}
 C {lab_pin.sym} 970 400 0 1 {name=l105 lab=GND}
 C {lab_pin.sym} 970 430 0 1 {name=l106 lab=GND}
 T {first inverter skewed low, so ready_sense need not climb to VIN / 2} 700 470 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1050 400 0 0 {name=Cwire_ready model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1050 370 0 0 {name=l190 lab=ready}
+C {lab_pin.sym} 1050 430 0 0 {name=l191 lab=GND}
+T {route to the enable cell} 1080 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 250 0 0 {name=Pready_hold l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 380 250 0 0 {name=l180 lab=ready_b}
 C {lab_pin.sym} 420 220 0 1 {name=l181 lab=VIN}
