@@ -152,7 +152,7 @@ C {lab_pin.sym} 130 400 0 0 {name=l146 lab=nbias}
 C {lab_pin.sym} 170 370 0 1 {name=l147 lab=ready_sense}
 C {lab_pin.sym} 170 400 0 1 {name=l148 lab=GND}
 C {lab_pin.sym} 170 430 0 1 {name=l149 lab=ready_degenerate}
-T {the core's four units over 12 Rcore: they sink more than the quarter copy below half the final core current and 0.8 of it at the final current, so the copy may lose 25 % before ready stalls} -300 470 0 0 0.15 0.15 {}
+T {the core's four units over 12 Rcore: they sink more than the quarter copy below half the final core current and 0.74 of it at the final current, so the copy may lose a quarter before ready stalls} -300 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} -300 570 0 0 {name=l83 lab=ready_degenerate}
 C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=Rready1 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -240 600 0 0 {name=Rready2 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}

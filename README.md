@@ -35,14 +35,14 @@ Weitrak is a low-dropout linear regulator hard macro for the IHP SG13G2 process.
 |---|---|---|
 | weitrak_enable | cells/weitrak_enable.sch | EN detector, VIN-valid and VREF-valid comparators, run gating |
 | weitrak_bias | cells/weitrak_bias.sch | Weak-inversion PTAT bias over rppd with start-up and ready |
-| weitrak_softstart | cells/weitrak_softstart.sch | Ramp current into cap_cmim, start filter, discharge and clamp |
+| weitrak_softstart | cells/weitrak_softstart.sch | Ramp current into cap_cmim, start filter, clamp, discharge while EN is low and output tracking while run is low |
 | weitrak_amplifier | cells/weitrak_amplifier.sch | Current-mirror OTA with lv input pair and soft-start input |
 | weitrak_zero | cells/weitrak_zero.sch | Cc with Rf across Mz, Mz biased from a copy of the pass gate |
 | weitrak_pass | cells/weitrak_pass.sch | hv PMOS pass device, 4000/0.5 um, and its run-gated pull-up |
 | weitrak_divider | cells/weitrak_divider.sch | rppd divider, 1.2 V to 0.5 V |
 | weitrak | spice/weitrak.spice | Top cell (hand-written SPICE) |
 
-The schematics of weitrak_enable, weitrak_bias, weitrak_softstart, weitrak_amplifier and weitrak_zero are generated from the device lists in schematics/ by `make schematics` and committed beside their generators. The divider and the pass device are drawn by hand. Netlists are built from the schematics by make and are not committed.
+The schematic of weitrak_zero is generated from its device list in schematics/ by `make schematics` and committed beside its generator. The other leaf cells are drawn by hand. Netlists are built from the schematics by make and are not committed.
 
 ## Results
 
