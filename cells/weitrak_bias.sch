@@ -221,6 +221,10 @@ C {sg13g2_pr/cap_cpara.sym} 1050 400 0 0 {name=Cwire_ready model=cparasitic C=50
 C {lab_pin.sym} 1050 370 0 0 {name=l190 lab=ready}
 C {lab_pin.sym} 1050 430 0 0 {name=l191 lab=GND}
 T {route to the enable cell} 1080 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1050 250 0 0 {name=Cwire_ready_b model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1050 220 0 0 {name=l192 lab=ready_b}
+C {lab_pin.sym} 1050 280 0 0 {name=l193 lab=GND}
+T {wire load of the hold loop} 1080 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 250 0 0 {name=Pready_hold l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 380 250 0 0 {name=l180 lab=ready_b}
 C {lab_pin.sym} 420 220 0 1 {name=l181 lab=VIN}

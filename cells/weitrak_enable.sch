@@ -93,6 +93,13 @@ C {lab_pin.sym} 1730 -850 0 0 {name=l320 lab=en_force_b}
 C {lab_pin.sym} 1770 -850 0 1 {name=l321 lab=VIN}
 C {lab_pin.sym} 1770 -820 0 1 {name=l322 lab=en_sense}
 T {pulls en_sense up, only while en_on is high} 1790 -900 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2050 -950 0 0 {name=Cwire_low_sense model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2050 -980 0 0 {name=l330 lab=en_low_sense}
+C {lab_pin.sym} 2050 -920 0 0 {name=l331 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 2200 -950 0 0 {name=Cwire_force model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2200 -980 0 0 {name=l332 lab=en_force_b}
+C {lab_pin.sym} 2200 -920 0 0 {name=l333 lab=GND}
+T {wire loads of the fast-off leg, whose nodes would otherwise carry only junctions} 2050 -880 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=Cen_follow model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 0 {name=l214 lab=VIN}
 C {lab_pin.sym} -200 -370 0 0 {name=l215 lab=en_sense}
@@ -422,6 +429,13 @@ C {lab_pin.sym} 2420 550 0 1 {name=l197 lab=VIN}
 C {lab_pin.sym} 2420 650 0 1 {name=l198 lab=GND}
 C {lab_pin.sym} 2420 680 0 1 {name=l199 lab=GND}
 T {two minimum hv inverters} 2200 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 550 0 0 {name=Cwire_ready_late_b model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2600 520 0 0 {name=l334 lab=ready_late_b}
+C {lab_pin.sym} 2600 580 0 0 {name=l335 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} 2750 550 0 0 {name=Cwire_ready_late model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2750 520 0 0 {name=l336 lab=ready_late}
+C {lab_pin.sym} 2750 580 0 0 {name=l337 lab=GND}
+T {wire loads, the second to both flag resets} 2600 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1750 450 0 0 {name=Pdelay_enable l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1730 450 0 0 {name=l324 lab=ready_b}
 C {lab_pin.sym} 1770 420 0 1 {name=l325 lab=VIN}
