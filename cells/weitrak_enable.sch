@@ -235,7 +235,7 @@ C {lab_pin.sym} 1130 100 0 0 {name=l76 lab=ready_late}
 C {lab_pin.sym} 1170 70 0 1 {name=l77 lab=VIN}
 C {lab_pin.sym} 1170 100 0 1 {name=l78 lab=VIN}
 C {lab_pin.sym} 1170 130 0 1 {name=l79 lab=vin_low}
-T {invalid until 1 us after ready, strong enough to outpull the gain stage} 1190 50 0 0 0.15 0.15 {}
+T {invalid until 2 us after ready, strong enough to outpull the gain stage} 1190 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 100 0 0 {name=Cvin_follow model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 70 0 0 {name=l80 lab=VIN}
 C {lab_pin.sym} 1350 130 0 0 {name=l81 lab=vin_low}
@@ -317,7 +317,7 @@ C {lab_pin.sym} 1430 750 0 0 {name=l126 lab=ready_late}
 C {lab_pin.sym} 1470 720 0 1 {name=l127 lab=VIN}
 C {lab_pin.sym} 1470 750 0 1 {name=l128 lab=VIN}
 C {lab_pin.sym} 1470 780 0 1 {name=l129 lab=vref_low}
-T {invalid until 1 us after ready, strong enough to outpull the gain stage} 1490 700 0 0 0.15 0.15 {}
+T {invalid until 2 us after ready, strong enough to outpull the gain stage} 1490 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 900 0 0 {name=Cvref_follow model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 870 0 0 {name=l130 lab=VIN}
 C {lab_pin.sym} 1350 930 0 0 {name=l131 lab=vref_low}
@@ -398,16 +398,16 @@ C {lab_pin.sym} 1970 200 0 1 {name=l182 lab=GND}
 C {lab_pin.sym} 1970 230 0 1 {name=l183 lab=GND}
 T {minimum hv inverter, ready_b for the comparator resets} 1900 260 0 0 0.15 0.15 {}
 
-T {ready delayed by about 1 us} 1900 400 0 0 0.3 0.3 {}
+T {ready delayed by about 2 us} 1900 400 0 0 0.3 0.3 {}
 T {The comparators' tails start with the bias and need up to 2 us to settle where the bias starts at low VIN and cold, so their outputs count only after this delay. With 1 us, vin_ok pulsed high at VIN 1.29 V, typical and -40 C.} 1900 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1950 550 0 0 {name=Rready_delay w=0.5u l=50u b=9 m=1 model=rhigh body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1950 550 0 0 {name=Rready_delay w=0.5u l=98u b=17 m=1 model=rppd body=GND spiceprefix=X}
 C {lab_pin.sym} 1950 520 0 0 {name=l184 lab=ready}
 C {lab_pin.sym} 1950 580 0 0 {name=l185 lab=ready_delayed}
-T {1.5 Mohm} 1990 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 680 0 0 {name=Cready_delay model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {0.95 Mohm of rppd. An rhigh delay stalled transients with a time step too small as ready switched.} 1990 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 680 0 0 {name=Cready_delay model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 650 0 0 {name=l186 lab=ready_delayed}
 C {lab_pin.sym} 1950 710 0 0 {name=l187 lab=GND}
-T {0.6 pF} 1990 670 0 0 0.15 0.15 {}
+T {3 pF} 1990 670 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 550 0 0 {name=Pready_delayed l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 650 0 0 {name=Nready_delayed l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2180 550 2180 650 {lab=ready_delayed}

@@ -118,3 +118,13 @@ Restart from a partly charged output
 After EN was low for a short time at 20 mA, the ramp restarted from zero while the output had hardly fallen. The pass stayed off until the ramp caught up, and the loop then took over with a spike of 67.9 mA (signoff sim restart, fast_hot, 3.6 V, EN low for 1 us).
 
 Fix: the ramp and its filter are discharged while EN is low, and while EN is high and run is low they follow VOUT / 2.5 from a replica divider, 4 % below fb. The ramp current is switched off until run rises, because it otherwise lifted the tracked ramp 4 mV above the tap at VOUT 0 V. The restart now peaks at 56.3 mA (fast_hot), 46.4 mA (typical) and 40.2 mA (slow_cold), with VOUT at most 1.2012 V (signoff sim restart at the three corners).
+
+Transients stalled as the wake-up logic switched
+------------------------------------------------
+
+Several runs stopped with a time step too small and trouble reported at node vin, each at a switching edge of the new wake-up logic: the delayed ready crossing its inverter (signoff sim startup, slow_cold, 1.5 V, and typical), the fast-off leg as EN fell (signoff sim restart, slow_cold and typical, 3.6 V) and one mismatch sample of the bias bench. Replacing the rhigh delay resistor by rppd let every one of these transients finish in scratch runs of the stalled decks, and wire loads of 10 to 50 fF on the internal nodes of the snap loops (ready, ready_b, ready_late, ready_late_b, en_low_sense, en_force_b) removed the rest. The delay is now 0.33 Mohm of rppd with 3 pF.
+
+Ramp clamp above 0.9 V at slow_cold
+-----------------------------------
+
+ss rests at 0.9045 V at slow_cold, -40 C and 3.6 V against at most 0.9 V, and at 0.7587 V at fast_hot, 85 C and 1.5 V (signoff sim regulation at the three corners); the earlier soft-start cell gave 0.9087 V at the same point. Temperature moves the clamp by only 15 mV at one supply, but VIN moves it by 61 mV, because the core current rises about 30 % from VIN 1.5 V to 3.6 V (1.64 uA and 2.12 uA on ibias_amp at typical, signoff sim bias) through channel-length modulation of the uncascoded beta multiplier, and the clamp's IR term follows it. Doubling the length of the ramp mirror changed the clamp by under 1 mV, and a sink twice as long kept the 57 mV spread (scratch runs of the regulation deck). The row stays open.
