@@ -436,16 +436,7 @@ C {sg13g2_pr/cap_cpara.sym} 2750 550 0 0 {name=Cwire_ready_late model=cparasitic
 C {lab_pin.sym} 2750 520 0 0 {name=l336 lab=ready_late}
 C {lab_pin.sym} 2750 580 0 0 {name=l337 lab=GND}
 T {wire loads, the second to both flag resets} 2600 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 450 0 0 {name=Pdelay_enable l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1730 450 0 0 {name=l324 lab=ready_b}
-C {lab_pin.sym} 1770 420 0 1 {name=l325 lab=VIN}
-C {lab_pin.sym} 1770 450 0 1 {name=l326 lab=VIN}
-N 1770 480 1770 520 {lab=delay_hold}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 550 0 0 {name=Pdelay_hold l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1730 550 0 0 {name=l327 lab=ready_late_b}
-C {lab_pin.sym} 1770 550 0 1 {name=l328 lab=VIN}
-C {lab_pin.sym} 1770 580 0 1 {name=l329 lab=ready_delayed}
-T {Snaps ready_delayed up once it crosses, and lets go as soon as ready falls. The slow RC edge through the inverter stopped start-up transients with a time step too small.} 1500 380 0 0 0.15 0.15 {}
+
 
 T {wire loads, routes across the macro} 2300 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2300 100 0 0 {name=Cwire_en_on model=cparasitic C=50f spiceprefix=X}

@@ -5,7 +5,7 @@ weitrak wake-up from EN, and run held low below the VIN-valid threshold
 vsupply supply 0 {supply}
 rsupply supply vin 0.05
 
-* EN through its source resistance with a 1 us edge; the bias takes up to 15 us at 1.5 V and -40 C
+* EN through its source resistance with a 1 us edge; the bias takes up to 12 us at 1.5 V and -40 C
 venable enable_source 0 pwl(0 0.4 2u 0.4 3u 1.1)
 renable enable_source en 1k
 vreference reference_source 0 0.5
