@@ -399,7 +399,7 @@ C {lab_pin.sym} 1970 230 0 1 {name=l183 lab=GND}
 T {minimum hv inverter, ready_b for the comparator resets} 1900 260 0 0 0.15 0.15 {}
 
 T {ready delayed by about 2 us} 1900 400 0 0 0.3 0.3 {}
-T {The comparators' tails start with the bias and need up to 2 us to settle where the bias starts at low VIN and cold, so their outputs count only after this delay. With 1 us, vin_ok pulsed high at VIN 1.29 V, typical and -40 C.} 1900 440 0 0 0.15 0.15 {}
+T {The comparators' tails start with the bias and need up to a microsecond to settle, so their outputs count only after this delay. With 0.5 us, run pulsed high at VIN 1.25 V, fast_hot and -40 C.} 1900 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1950 550 0 0 {name=Rready_delay w=0.5u l=98u b=17 m=1 model=rppd body=GND spiceprefix=X}
 C {lab_pin.sym} 1950 520 0 0 {name=l184 lab=ready}
 C {lab_pin.sym} 1950 580 0 0 {name=l185 lab=ready_delayed}

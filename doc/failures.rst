@@ -96,7 +96,7 @@ Run pulsed high below the VIN-valid threshold
 
 With VIN at 1.25 V, run rose to 100.3 % of VIN about 3 us after EN (signoff sim wakeup, typical, 85 C). When the bias started, the VIN-valid comparator's tail charged its common node before the mirror diode conducted, so vin_compare jumped and pulled vin_low down. The divider tap, at about 1 Mohm, was also kicked above VREF for a moment.
 
-Fix: the compare nodes are held low until ready, and vin_low and vref_low are held high until ready has passed a 1 us RC delay, by a reset device strong enough to outpull the gain stage. A first version with the weak reset let vin_ok rise at VIN 1.29 V (signoff sim enable, typical, -40 C). Run now stays below 0.005 % of VIN at 1.25 V at every corner and temperature (signoff sim wakeup), and VIN-valid asserts at 1.355 to 1.370 V (signoff sim enable at the three corners).
+Fix: the compare nodes are held low until ready, and vin_low and vref_low are held high until ready has passed an RC delay of about 2 us, by a reset device strong enough to outpull the gain stage. A first version with the weak reset let vin_ok rise at VIN 1.29 V (signoff sim enable, typical, -40 C), and a delay of 0.5 us at fast_hot let run pulse to 100.4 % of VIN at 1.25 V and -40 C (signoff sim wakeup, fast_hot). Run now stays below 0.005 % of VIN at 1.25 V at every corner and temperature (signoff sim wakeup), and VIN-valid asserts at 1.355 to 1.370 V (signoff sim enable at the three corners).
 
 EN trip followed VIN
 --------------------
@@ -122,7 +122,11 @@ Fix: the ramp and its filter are discharged while EN is low, and while EN is hig
 Transients stalled as the wake-up logic switched
 ------------------------------------------------
 
-Several runs stopped with a time step too small and trouble reported at node vin, each at a switching edge of the new wake-up logic: the delayed ready crossing its inverter (signoff sim startup, slow_cold, 1.5 V, and typical), the fast-off leg as EN fell (signoff sim restart, slow_cold and typical, 3.6 V) and one mismatch sample of the bias bench. Replacing the rhigh delay resistor by rppd let every one of these transients finish in scratch runs of the stalled decks, and wire loads of 10 to 50 fF on the internal nodes of the snap loops (ready, ready_b, ready_late, ready_late_b, en_low_sense, en_force_b) removed the rest. The delay is now 0.33 Mohm of rppd with 3 pF.
+Several runs stopped with a time step too small and trouble reported at node vin, each at a switching edge of the new wake-up logic: the delayed ready crossing its inverter (signoff sim startup, slow_cold, 1.5 V, and typical), the fast-off leg as EN fell (signoff sim restart, slow_cold and typical, 3.6 V) and one mismatch sample of the bias bench. Three changes were made, each checked on the stalled decks in scratch runs:
+
+- The delay resistor is rppd (0.95 Mohm with 3 pF) instead of rhigh, with which the stalled transients ran through.
+- Wire loads of 10 to 50 fF are placed on the internal nodes of the fast-off leg and the ready loops (ready, ready_b, ready_late, ready_late_b, en_low_sense, en_force_b).
+- A snap hold on the delayed ready, added against the slow RC edge, was removed again, because its loop stalled the restart bench at fast_hot and slow_cold with either 200 ns or 50 ns steps.
 
 Ramp clamp above 0.9 V at slow_cold
 -----------------------------------
