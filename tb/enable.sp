@@ -3,7 +3,8 @@ weitrak EN trip against VIN, and the VIN-valid and VREF-valid thresholds
 .param supply=1.5 supply_final=1.5 reference_start=0.5
 .param enable_delay=10u enable_rise=240u enable_final=1.4
 
-* EN ramps at 5 mV/us, VREF at 10 mV/us and VIN at 3.2 mV/us, so each trip is read quasi-statically
+* EN ramps at 5 mV/us, VREF at 10 mV/us and VIN at 3.2 mV/us, so each trip is read quasi-statically;
+* steps stay at or under 100 ns, since longer ones stalled Newton at the wake-up edges
 vsupply supply 0 pwl(0 {supply} 20u {supply} 150u {supply_final})
 rsupply supply vin 0.05
 venable enable_source 0 pwl(0 0.2 {enable_delay} 0.2 {enable_delay+enable_rise} {enable_final})
@@ -32,7 +33,7 @@ save v(en) v(vin) v(vref) v(xdut.xcore.en_on) v(xdut.xcore.xenable.vin_ok) v(xdu
 alterparam supply=1.5
 alterparam supply_final=1.5
 reset
-tran 0.1u 250u
+tran 0.1u 250u 0 0.1u
 meas tran trip_time when v(xdut.xcore.en_on)=0.75 rise=1
 meas tran en_trip_low_v find v(en) at=trip_time
 set trip_low = "$&en_trip_low_v"
@@ -41,7 +42,7 @@ set trip_low = "$&en_trip_low_v"
 alterparam supply=3.6
 alterparam supply_final=3.6
 reset
-tran 0.1u 250u
+tran 0.1u 250u 0 0.1u
 meas tran trip_time when v(xdut.xcore.en_on)=1.8 rise=1
 meas tran en_trip_high_v find v(en) at=trip_time
 let en_trip_move_v = abs(en_trip_high_v - $trip_low)
@@ -54,7 +55,7 @@ alterparam enable_delay=2u
 alterparam enable_rise=1u
 alterparam enable_final=1.1
 reset
-tran 0.1u 150u
+tran 0.1u 150u 0 0.1u
 meas tran valid_time when v(xdut.xcore.xenable.vin_ok)=0.7 rise=1
 meas tran vin_valid_v find v(vin) at=valid_time
 
@@ -63,7 +64,7 @@ alterparam supply=1.5
 alterparam supply_final=1.5
 alterparam reference_start=0
 reset
-tran 0.1u 80u
+tran 0.1u 80u 0 0.1u
 meas tran valid_time when v(xdut.xcore.xenable.vref_ok)=0.75 rise=1
 meas tran vref_valid_v find v(vref) at=valid_time
 .endc

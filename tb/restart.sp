@@ -36,7 +36,7 @@ save v(vout) i(vsupply) v(en) v(vin) v(xdut.xcore.run)
 * turn-off delay from EN falling through 0.75 V to run falling, EN low for 20 us at 20 mA
 alterparam off_time=20u
 reset
-tran 0.05u 40u 0 0.2u
+tran 0.05u 40u 0 0.1u
 let run_share = v(xdut.xcore.run)/v(vin)
 meas tran enable_fall when v(en)=0.75 fall=1
 meas tran run_fall when run_share=0.5 fall=1
@@ -47,7 +47,8 @@ set iin_worst = 0
 set vout_worst = 0
 set settled_worst = 2
 
-* EN low for 1, 10, 30 and 100 us at 20 mA and at 0.1 mA; each restart runs 170 us past EN rising
+* EN low for 1, 10, 30 and 100 us at 20 mA and at 0.1 mA; each restart runs 170 us past EN rising.
+* Steps stay at or under 100 ns, since longer ones stalled Newton at the wake-up edges.
 foreach load 60 12k
   foreach off 1u 10u 30u 100u
     alterparam rload=$load
@@ -59,7 +60,7 @@ foreach load 60 12k
     set restart_time = "$&restart_time"
     set stop_time = "$&stop_time"
     set settle_from = "$&settle_from"
-    tran 0.05u $stop_time 0 0.2u
+    tran 0.05u $stop_time 0 0.1u
     let iin = -i(vsupply)
     meas tran iin_peak max iin from=$restart_time to=$stop_time
     meas tran vout_peak max v(vout) from=$restart_time to=$stop_time

@@ -83,8 +83,9 @@ alterparam slow_supply=1
 alterparam enable_low=0
 alterparam enable_delay=1u
 reset
-* every node starts discharged with the supply at 0 V
-tran 0.1u 2m 0 0.5u uic
+* every node starts discharged with the supply at 0 V; steps stay at or under 100 ns,
+* since 500 ns stalled Newton at the wake-up edges (typical, 1.5 V)
+tran 0.1u 2m 0 0.1u uic
 let vout = v(vout)
 let iin = -i(vsupply)
 let en = v(en)

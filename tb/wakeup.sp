@@ -29,7 +29,7 @@ rload vout 0 12k
 save v(en) v(vin) v(xdut.xcore.run)
 
 * wake-up at the corner's supply
-tran 0.02u 30u
+tran 0.02u 30u 0 0.1u
 meas tran enable_time when v(en)=0.75 rise=1
 let run_share = v(xdut.xcore.run)/v(vin)
 meas tran run_time when run_share=0.5 rise=1
@@ -39,7 +39,7 @@ echo "wake_us = $&wake_us"
 * VIN at 1.25 V, below the VIN-valid threshold: run stays low
 alterparam supply=1.25
 reset
-tran 0.02u 30u
+tran 0.02u 30u 0 0.1u
 let run_share = v(xdut.xcore.run)/v(vin)
 meas tran run_peak max run_share
 let run_low_peak_pct = 100*run_peak
