@@ -127,6 +127,7 @@ Several runs stopped with a time step too small and trouble reported at node vin
 - The delay resistor is rppd (0.95 Mohm with 3 pF) instead of rhigh, with which the stalled transients ran through.
 - Wire loads of 10 to 50 fF are placed on the internal nodes of the fast-off leg and the ready loops (ready, ready_b, ready_late, ready_late_b, en_low_sense, en_force_b).
 - A snap hold on the delayed ready, added against the slow RC edge, was removed again, because its loop stalled the restart bench at fast_hot and slow_cold with either 200 ns or 50 ns steps.
+- The transients of the enable, wakeup and restart benches and the supply-ramp case of the startup bench step at most 100 ns. With 500 ns the supply-ramp case stalled at 679 us (typical, 1.5 V), and with 200 ns the restart bench stalled at the wake-up edge (typical); both ran through with 100 ns in scratch runs of the stalled decks.
 
 Ramp clamp above 0.9 V at slow_cold
 -----------------------------------
