@@ -29,6 +29,11 @@ C {lab_pin.sym} -20 -490 0 1 {name=l6 lab=GND}
 C {sg13g2_pr/rhigh.sym} -20 -400 0 0 {name=Ren w=0.5u l=60u b=8 m=1 model=rhigh body=GND spiceprefix=X}
 N -20 -460 -20 -430 {lab=en_degenerate}
 C {lab_pin.sym} -20 -370 0 0 {name=l7 lab=GND}
+C {sg13g2_pr/cap_cpara.sym} -150 -430 0 0 {name=Cwire_degenerate model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -150 -460 0 0 {name=l338 lab=en_degenerate}
+C {lab_pin.sym} -150 -400 0 0 {name=l339 lab=GND}
+C {lab_pin.sym} -20 -445 0 1 {name=l340 lab=en_degenerate}
+T {route to Ren; the bare rhigh terminal stalled transients as EN fell} -300 -470 0 0 0.15 0.15 {}
 T {eight units of Nen_input over 1.6 Mohm: the input sinks more than this leg once EN passes about 0.75 V, at 0.08 to 0.3 uA} -300 -330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 250 -600 0 0 {name=Pen_mirror l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 230 -600 0 0 {name=l8 lab=en_reference}
