@@ -87,7 +87,7 @@ Ready rose at any bias current
 
 The ready detector compared a PMOS copy of the core's wide leg with the same four units over twice Rcore. At one nbias the more degenerated sink always carries less than the wide leg, so ready rose as soon as ready_sense could charge, with no threshold at all. In the bias bench ready rose with the core at 1.59 to 2.93 times its final current and the amplifier's bias at 2.9 to 14.4 times its final value (signoff sim bias, typical, 1.5 V and 3.6 V). The start-up injector fed nbias from VIN until ready, and at 3.6 V it pushed the core far past its operating point.
 
-Fix: a quarter copy of the wide leg against the core's four units over twelve Rcore. The sink carries more than the copy below half the final core current and 0.74 of it at the final current, so the copy may lose a quarter of its current before ready stalls. The injector now drives a follower into nbias and is starved by a two-unit copy of the core, so it stops by itself as the core comes up and passes no current through Pcore_diode into the ready copy. The first inverter is skewed low and a weak hold makes ready snap. The difference current that charges ready_sense is small, so ready rises after the core has settled, at 1.00 to 1.13 of the final core current (signoff sim bias at the three corners). The bias start-up at slow_cold and 1.5 V grew from 1.74 us to 11.5 us.
+Fix: a quarter copy of the wide leg against the core's four units over twelve Rcore. The sink carries more than the copy below half the final core current and 0.74 of it at the final current, so the copy may lose a quarter of its current before ready stalls. The injector now drives a follower into nbias and is starved by a two-unit copy of the core, so it stops by itself as the core comes up and passes no current through Pcore_diode into the ready copy. The first inverter is skewed low and a weak hold makes ready snap. The difference current that charges ready_sense is small, so ready rises after the core has settled, at 1.01 to 1.17 of the final core current (signoff sim bias at the three corners) and at 1.02 to 1.13 over 30 mismatch samples (signoff sim bias, typical, 30 samples). The bias start-up at slow_cold and 1.5 V grew from 1.74 us to 11.5 us, and the start-up time there from 126.9 us to 143.1 us (signoff sim startup, slow_cold).
 
 A strong hold (0.5/2 um) was tried first. Its fast ready_sense edge kicked nbias through the sink's drain overlap, and the core read 1.8 to 2.3 times its final current at the moment ready rose at 3.6 V (scratch runs of the bias bench with edited netlists, not kept in the project). Without any hold, a slowly rising ready stopped the 3.6 V transient at typical with a time step too small.
 
@@ -96,28 +96,28 @@ Run pulsed high below the VIN-valid threshold
 
 With VIN at 1.25 V, run rose to 100.3 % of VIN about 3 us after EN (signoff sim wakeup, typical, 85 C). When the bias started, the VIN-valid comparator's tail charged its common node before the mirror diode conducted, so vin_compare jumped and pulled vin_low down. The divider tap, at about 1 Mohm, was also kicked above VREF for a moment.
 
-Fix: the compare nodes are held low until ready, and vin_low and vref_low are held high until ready has passed an RC delay of about 2 us, by a reset device strong enough to outpull the gain stage. A first version with the weak reset let vin_ok rise at VIN 1.29 V (signoff sim enable, typical, -40 C), and a delay of 0.5 us at fast_hot let run pulse to 100.4 % of VIN at 1.25 V and -40 C (signoff sim wakeup, fast_hot). Run now stays below 0.005 % of VIN at 1.25 V at every corner and temperature (signoff sim wakeup), and VIN-valid asserts at 1.355 to 1.370 V (signoff sim enable at the three corners).
+Fix: the compare nodes are held low until ready, and vin_low and vref_low are held high until ready has passed an RC delay of about 2 us, by a reset device strong enough to outpull the gain stage. A first version with the weak reset let vin_ok rise at VIN 1.29 V (signoff sim enable, typical, -40 C), and a delay of 0.5 us at fast_hot let run pulse to 100.4 % of VIN at 1.25 V and -40 C (signoff sim wakeup, fast_hot). Run now stays below 0.005 % of VIN at 1.25 V at every corner and temperature (signoff sim wakeup), and VIN-valid asserts at 1.355 to 1.374 V (signoff sim enable at the three corners).
 
 EN trip followed VIN
 --------------------
 
 The EN input was a long NMOS against a PMOS load with its gate at ground, whose current grows steeply with VIN. The on trip was 0.631 V at VIN 1.5 V and 0.881 V at 3.6 V, 251 mV apart (signoff sim enable, typical, 85 C), and 0.785 V and 1.034 V at slow_cold and -40 C.
 
-Fix: two currents driven by EN are compared. Eight units of the input device over 1.6 Mohm of rhigh feed a PMOS mirror, which pulls en_sense up against one plain unit. The trip is where the undegenerated unit catches up with the degenerated leg, which depends on neither VIN nor, with the input devices in moderate inversion, much on temperature. The on trip is 0.724 to 0.803 V and moves at most 15 mV between VIN 1.5 V and 3.6 V (signoff sim enable at the three corners, -40 C and 85 C), and 0.723 to 0.751 V over 30 mismatch samples (signoff sim enable, typical, 30 samples).
+Fix: two currents driven by EN are compared. Eight units of the input device over 1.6 Mohm of rhigh feed a PMOS mirror, which pulls en_sense up against one plain unit. The trip is where the undegenerated unit catches up with the degenerated leg, which depends on neither VIN nor, with the input devices in moderate inversion, much on temperature. The on trip is 0.724 to 0.804 V and moves at most 15 mV between VIN 1.5 V and 3.6 V (signoff sim enable at the three corners, -40 C and 85 C), and 0.723 to 0.751 V over 30 mismatch samples (signoff sim enable, typical, 30 samples).
 
 EN low went unseen at -40 C
 ---------------------------
 
 With the detector above alone, EN driven to 0.4 V in 1 us left both compared currents at femtoamperes before en_sense had risen, and at slow_cold the regulator stayed on through 100 us of EN low (VOUT still 1.1997 V when EN returned, signoff sim restart, slow_cold). An always-on keeper of two 0.5/100 um PMOS devices made it turn off but moved the trip by 190 mV between VIN 1.5 V and 3.6 V.
 
-Fix: while the regulator runs, a biased leg (one ibias_enable unit against eight input units) senses EN below about 0.65 V and pulls en_sense up. EN falling through 0.75 V now drops run within 0.43 to 0.79 us (signoff sim restart at the three corners).
+Fix: while the regulator runs, a biased leg (one ibias_enable unit against eight input units) senses EN below about 0.65 V and pulls en_sense up. EN falling through 0.75 V now drops run within 0.46 to 0.89 us (signoff sim restart at the three corners).
 
 Restart from a partly charged output
 ------------------------------------
 
 After EN was low for a short time at 20 mA, the ramp restarted from zero while the output had hardly fallen. The pass stayed off until the ramp caught up, and the loop then took over with a spike of 67.9 mA (signoff sim restart, fast_hot, 3.6 V, EN low for 1 us).
 
-Fix: the ramp and its filter are discharged while EN is low, and while EN is high and run is low they follow VOUT / 2.5 from a replica divider, 4 % below fb. The ramp current is switched off until run rises, because it otherwise lifted the tracked ramp 4 mV above the tap at VOUT 0 V. The restart now peaks at 56.3 mA (fast_hot), 46.4 mA (typical) and 40.2 mA (slow_cold), with VOUT at most 1.2012 V (signoff sim restart at the three corners).
+Fix: the ramp and its filter are discharged while EN is low, and while EN is high and run is low they follow VOUT / 2.5 from a replica divider, 4 % below fb. The ramp current is switched off until run rises, because it otherwise lifted the tracked ramp 4 mV above the tap at VOUT 0 V. The restart now peaks at 56.0 mA (fast_hot), 46.6 mA (typical) and 39.7 mA (slow_cold), with VOUT at most 1.2012 V and back within 1.1992 V or more 170 us after EN rises (signoff sim restart at the three corners).
 
 Transients stalled as the wake-up logic switched
 ------------------------------------------------
@@ -125,7 +125,7 @@ Transients stalled as the wake-up logic switched
 Several runs stopped with a time step too small and trouble reported at node vin, each at a switching edge of the new wake-up logic: the delayed ready crossing its inverter (signoff sim startup, slow_cold, 1.5 V, and typical), the fast-off leg as EN fell (signoff sim restart, slow_cold and typical, 3.6 V) and one mismatch sample of the bias bench. Three changes were made, each checked on the stalled decks in scratch runs:
 
 - The delay resistor is rppd (0.95 Mohm with 3 pF) instead of rhigh, with which the stalled transients ran through.
-- Wire loads of 10 to 50 fF are placed on the internal nodes of the fast-off leg and the ready loops (ready, ready_b, ready_late, ready_late_b, en_low_sense, en_force_b).
+- Wire loads of 10 to 50 fF are placed on the internal nodes of the fast-off leg and the ready loops (ready, ready_b, ready_late, ready_late_b, en_low_sense, en_force_b), and 20 fF on en_degenerate, the bare rhigh terminal of the EN detector, which stalled the restart bench at typical and 3.6 V as EN fell.
 - A snap hold on the delayed ready, added against the slow RC edge, was removed again, because its loop stalled the restart bench at fast_hot and slow_cold with either 200 ns or 50 ns steps.
 - The transients of the enable, wakeup and restart benches and the supply-ramp case of the startup bench step at most 100 ns. With 500 ns the supply-ramp case stalled at 679 us (typical, 1.5 V), and with 200 ns the restart bench stalled at the wake-up edge (typical); both ran through with 100 ns in scratch runs of the stalled decks.
 
