@@ -12,16 +12,11 @@ export PDK = ihp-sg13g2
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 PYTHON_EXE ?= python3
 
-.PHONY: all schematics netlists gds typical test rules crossings clean
+.PHONY: all netlists gds typical test rules crossings clean
 
 all: netlists typical
 
 netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice)
-
-# schematics drawn from a device list; the .sch files are committed beside their generators
-GENERATED := $(patsubst schematics/%.py,%,$(filter-out schematics/sheet.py,$(wildcard schematics/*.py)))
-schematics:
-	@for cell in $(GENERATED); do $(PYTHON) schematics/$$cell.py || exit 1; done
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym
