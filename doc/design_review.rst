@@ -83,3 +83,95 @@ Second review
      - serious
      - The startup and bias benches step EN from 0.4 V to 1.1 V, at VIN 1.5 V and 3.6 V, and the shutdown bench holds EN at 0.4 V.
      - startup rows, bias_startup, shutdown_current (0.088 uA at fast_hot, 85 C, 3.6 V in the signoff run)
+
+Review of the first cut
+-----------------------
+
+The first cut was read cell by cell, bench by bench, with its tests and documents, and run in scratch copies and in runs outside the project. The findings below are given in the project's own words, with the repair and the row or test that now covers each. Where the fault was in the circuit (C1, C2, C5, C6, C9), the row was run on the first cut's circuit once and failed there; the failing figures are in doc/failures.rst. Where a row guards a state that the circuit does not show (C3, C4), its catch was shown once on a patched copy, as recorded below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - typical, 3.3 V, 1 to 20 mA step, 0.1 ohm. Mz's gate covered 47 % of its move through the 0.5 pF sensing capacitor at 22 us, fell back to 15 % by 40 us and reached 53 % after 149 us. The 40 Mohm rppd Rb carried about 7.5 pF of its own, so the slow path took about 174 us. With Mz held where it sits 20 us after the step, the margin at 20 mA fell from 62.6 to 46.1 deg.
+     - serious
+     - Cf of 6 pF (one 63 x 63 um cap_cmim) carries the step, and is the slow path's only capacitor. Rb is 1.4 Mohm of rhigh in series with 3.2 Mohm of rppd, and the chain has no standing current.
+     - zero_tracking (at least 0.8 at 5 and 50 us after each edge, every corner, both ESR ends), zero_tau (20 to 50 us), tracking_operating_point and tracking_hold. The first cut gave 0.160, -0.010 and 0.202, and 143 to 158 us. Fault zero_cf_wrong_node.
+   * - C2
+     - slow_cold, 20 mA, 0.1 ohm, VIN 1.5 to 3.6 V and back with 1 us edges. Mz's gate network referred to ground, so its source-gate voltage went from 1.25 V to 2.97 V after the rise, and Mz was off 20 us after the fall.
+     - serious
+     - Cf, Rb and Rf over one n-well at VIN, their body pins on VIN. The remaining output dip after VIN falls (27 mV) comes from the bias current's collapse, not the amplifier's headroom.
+     - line_deviation (at most 80 mV), line_zero_reference (at most 0.15 V from 5 us after each edge), linestep_operating_point. The first cut's network was 1.33 V off.
+   * - C3
+     - The stability, PSRR and load-step benches read their figures from whatever operating point ngspice returned. A failed one silently became a transient one.
+     - serious
+     - Each bench prints VOUT at its operating point, and the load step its drift before the first edge.
+     - stability_operating_point, headroom_operating_point, psrr_operating_point, loadstep_operating_point, loadstep_hold, tracking_operating_point, linestep_operating_point. Catch shown on a copy without nodesets (below).
+   * - C4
+     - The figures for the first review's R1 to R4 were printed and judged by nothing, and the transconductance was read from a device value.
+     - serious
+     - Rows with the plan's bounds, and the transconductance from a small-signal run of the amplifier loaded by the zero and the pass device.
+     - amplifier_gm (at least 500 uS), pair_headroom (at least 0.12 V), ramp_clamp (0.75 to 0.9 V), chain_gate_limit (at most 3.3 V), chain_sink_headroom (at least 0.15 V). Catches shown on patched copies (below).
+   * - C5
+     - typical. ready had no threshold: it rose with the amplifier's bias at 12.8 times its final value, and the ramp started at 13.8 mV/us against 8.9 mV/us.
+     - moderate
+     - Unequal copies: a quarter copy of the wide leg against four core units over twelve Rcore, which trips at half the final current and may lose a quarter of its current before ready stalls.
+     - ready_threshold (0.4 to 1.2 of the final current, every corner) and ready_threshold_mismatch (30 samples). The first cut gave 1.59 to 2.93.
+   * - C6
+     - typical, 85 C. The EN on-trip was 0.603 V at VIN 1.5 V and 0.860 V at 3.6 V, and EN low was tried at 3.6 V only.
+     - moderate
+     - Two EN-driven currents are compared, so VIN drops out of the trip. A biased leg turns the regulator off quickly when EN falls.
+     - enable_trip_low, enable_trip_high, enable_trip_supply (at most 0.1 V), enable_trip_mismatch, enable_off_delay, shutdown_current_low_supply (EN 0.4 V, VIN 1.5 V, 85 C). The first cut moved 251 mV.
+   * - C7
+     - slow_cold, 1.5 V, 20 and 33 mA. The pass gate near 0.37 V left the amplifier's output cascode about 0.1 V, and at 33 mA it was in triode.
+     - moderate
+     - The cascode replica stands on a 125 kohm rppd foot, so the sinks sit near 7 UT, and the cascodes are twice as wide.
+     - amplifier_headroom (gain at least 48 dB at 1.5 V, 20 and 33 mA) with headroom_operating_point. The stability bench also prints the cascode's drain-source voltage, 0.092 V at 33 mA and slow_cold.
+   * - C8
+     - No measurement test had two unity crossings. loadstep.py read data that ended two samples after the down step, and startup.py never checked the end time of its peak-only cases.
+     - moderate
+     - Every measurement takes its expected stop time and fails on a short file.
+     - tests test_several_crossings_take_the_worst (worst first, middle and last), test_data_ending_just_after_down_step_fails, test_late_reference_file_ending_early_fails, test_one_short_case_among_many_fails, and the same kinds of test for the tracking, line-step and rule measurements.
+   * - C9
+     - fast_hot, 3.6 V, 20 mA. EN low for tens of microseconds, then high: the ramp restarted from zero, the pass stayed off while VOUT fell, and the loop took over with a spike of more than 60 mA.
+     - serious
+     - ss and the ramp discharge while EN is low, and follow VOUT from a replica divider, 4 % below fb, while run is low.
+     - restart_inrush (at most 60 mA), restart_overshoot (at most 1.23 V) and restart_recovery, EN low for 1 to 100 us at 0.1 and 20 mA. The first cut gave 67.9 mA.
+   * - C10
+     - The five generated schematics were grids of devices with net labels, from which the circuit could not be read.
+     - style
+     - Every leaf cell is drawn by hand in xschem, and each drawn schematic was netlisted and compared device by device with its generator's before the generator was removed. The stale mirror ratio went with the device read of tb/stability.sp.
+     - make netlists builds every cell from its drawn schematic.
+
+Catches on patched copies
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each run below used a scratch copy of the project with one change, and signoff sim on the named bench. None of these copies is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Change
+     - Run
+     - Result
+   * - every .nodeset removed from tb/stability.sp
+     - stability, three corners
+     - typical: 6 of 8 runs gave no value; at 20 mA VOUT was 0.109 V (0.1 ohm) and 0.118 V (1 ohm), with 54.7 and 85.4 deg of margin that phase_margin alone would have passed. slow_cold: no run gave a value. fast_hot: VOUT 0.23 to 0.26 V with 92 to 117 deg in four runs, and -2.94 V at 1.5 V and 33 mA, where amplifier_headroom alone read 56.7 dB. stability_operating_point and headroom_operating_point fail on each.
+   * - the amplifier's tail halved (Mtail 28 to 14 um)
+     - amplifier, typical
+     - amplifier_gm 403.4 uS against 500 uS
+   * - Rclamp halved (120 to 60 um)
+     - regulation, fast_hot
+     - ramp_clamp 0.688 V against 0.75 V, 6 of 8 points outside
+   * - the amplifier's loads made 1/20 um
+     - regulation, fast_hot
+     - 4 of 8 operating points failed, so no pair_headroom catch was shown. No catch was shown for chain_gate_limit or chain_sink_headroom either.
+
+These runs used the first cut's amplifier and zero network (before the transconductance and tracking repairs), in the same session as the repairs.
