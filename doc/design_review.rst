@@ -19,22 +19,22 @@ First review
      - 1 to 20 mA step with 1 ohm ESR at typical and fast_hot. The hv PMOS slope (92 mV/dec) caps the pass transconductance at 25 /V at 25 C, and the lv pair caps B gm1 near 370 uS at 85 C, so crossover at 1 mA falls to 40 to 48 kHz and the undershoot estimate reaches 82 to 97 mV.
      - serious
      - Pass transconductance table rebuilt from the kit's slope. B gm1 of 500 uS or more at every corner from a 14 uA tail and a 1:4 mirror.
-     - load_undershoot, phase_margin, and the stability bench's printed gm_us
+     - load_undershoot, phase_margin and amplifier_gm
    * - R2
      - slow_cold, 1.5 V, 20 mA, 0.1 ohm. Mz's gate chain can give only VIN - 0.15 V of source-gate voltage, so Mz stops near 0.5 V overdrive and Rz stays near 100 kohm, which brings p3 onto the crossover.
      - serious
      - A fixed rppd Rf of about 300 kohm across Mz sets Rz at light load, and Mz only spans 155 to 46 kohm between 1 and 20 mA.
-     - phase_margin at slow_cold, and the stability bench's chain_vsg_v and sink_vd_v
+     - phase_margin at slow_cold, chain_gate_limit and chain_sink_headroom
    * - R3
      - typical and fast_hot. hv NMOS diode loads near moderate inversion leave the weak-inversion lv pair 0.03 to 0.06 V of source-drain voltage, so it runs in triode and Gm falls by 1.8 times.
      - serious
      - Loads that leave the pair 0.12 V (4 UT) or more at fast_hot.
-     - the regulation bench's pair_vsd_v at every corner
+     - pair_headroom at every corner
    * - R4
      - fast_hot with ss at its clamp. An ss clamp at 0.6 V lets the ss device keep a share of the reference-side current and lowers VOUT by 9 mV (27 mV at 0.55 V).
      - serious
      - Clamp held between 0.75 V and 0.9 V at every corner.
-     - regulation at fast_hot, and the regulation bench's ss_v
+     - regulation at fast_hot, and ramp_clamp
    * - R5
      - VIN 3.3 to 3.6 V, 20 mA, VREF stepping to 0.5 V after the ramp has clamped. The target jumps with no ramp, giving about 0.45 A of inrush and 1.33 V at VOUT.
      - serious
@@ -44,7 +44,7 @@ First review
      - startup_time at slow_cold, 1.5 V, 20 mA. A strong-inversion beta multiplier spreads 2.9 times over the corners, so the ramp alone takes up to 140 us.
      - serious
      - Weak-inversion PTAT bias over rppd (2.25 times spread), ramp near 60 us at typical, pass sized for 33 mA at 0.3 V.
-     - startup_time, startup_inrush, and the crossing runs (not built yet, listed in signoff/pending)
+     - startup_time, startup_inrush, and the crossing runs (doc/crossings.rst)
    * - R7
      - regulation_mismatch at 1.5 V, 20 mA, slow_cold. The systematic error (22 mV) plus 2.5 sigma of 4.5 mV gives 33 mV against 30 mV, and 2.5 sigma covers all 30 samples with only 83 % chance.
      - serious
@@ -174,4 +174,4 @@ Each run below used a scratch copy of the project with one change, and signoff s
      - regulation, fast_hot
      - 4 of 8 operating points failed, so no pair_headroom catch was shown. No catch was shown for chain_gate_limit or chain_sink_headroom either.
 
-These runs used the first cut's amplifier and zero network (before the transconductance and tracking repairs), in the same session as the repairs.
+These runs used the project as it stood after the cascode repair of C7 and before the transconductance and tracking repairs.
