@@ -57,12 +57,12 @@ test: netlists gds rules
 # every run is kept, and the target fails if any row misses or any run gives no value
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_cold_high_supply \
                     fast_devices_slow_passives slow_devices_fast_passives
-CROSSING_BENCHES := regulation stability loadstep amplifier bias shutdown
+CROSSING_BENCHES := regulation stability loadstep amplifier tracking bias wakeup enable restart shutdown
 crossings: netlists
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
 		for bench in $(CROSSING_BENCHES); do \
-			signoff sim crossings/weitrak_crossings.toml $$bench --corner $$corner --samples 0 \
+			signoff sim crossings/weitrak_crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
 				> build/crossings/$$corner.$$bench.log 2>&1; \
 			echo "$$corner $$bench exit $$?" >> build/crossings/runs.txt; \
 		done; \

@@ -16,7 +16,8 @@ iprobe 0 divider_tap dc 0 ac 0
 
 cout vout esr_node 1u
 resr esr_node 0 {esr}
-iload vout 0 {iload}
+* a resistive load, since a current sink lets Newton drive VOUT below ground at 33 mA
+rload vout 0 {1.2/iload}
 
 * the enabled, running state, so the operating point needs no stepping through the latches;
 * the PTAT core (nbias, pbias) is left free: a guess 50 mV off there stalls Newton at -40 C
@@ -26,10 +27,11 @@ iload vout 0 {iload}
 .nodeset v(xdut.xenable.en_sense)=0 v(xdut.xenable.vin_ok)={vdd} v(xdut.xenable.vref_ok)={vdd}
 .nodeset v(xdut.xenable.vin_low)=0 v(xdut.xenable.vref_low)=0 v(xdut.xbias.ready_b)=0
 .nodeset v(xdut.xbias.start_b)={vdd}
-.nodeset v(xdut.ibias_enable)={vdd-0.85} v(xdut.ibias_amp)={vdd-0.9}
-.nodeset v(xdut.ibias_ss)={vdd-0.85} v(xdut.ibias_zero)={vdd-0.9}
+.nodeset v(xdut.ibias_ss)={vdd-0.85}
 .nodeset v(xdut.xamplifier.common_source)=0.9 v(xdut.xamplifier.mirror)={vdd-0.85}
 .nodeset v(vout)=1.2 v(divider_tap)=0.5 v(amplifier_input)=0.5
+.nodeset v(xdut.xsoftstart.track_b)={vdd} v(xdut.xsoftstart.track)=0 v(xdut.xsoftstart.track_top)=0
+.nodeset v(xdut.xsoftstart.track_tap)=0 v(xdut.xsoftstart.ramp)=0.85
 
 .control
 save v(divider_tap) i(vprobe) v(vout) v(vin) v(xdut.xzero.chain_gate)
