@@ -46,6 +46,11 @@ With those nodesets, signoff sim regulation at slow_cold still failed every -40 
 
 After the change every regulation run at the three corners converges directly, with at most 0.006 mV of drift in the hold check (signoff sim regulation at typical, slow_cold and fast_hot), and so does the bias bench at all three. No run log of the whole signoff run shows gmin stepping, source stepping or a transient operating point.
 
+Stability operating point at 1.5 V and 33 mA
+--------------------------------------------
+
+Once the wake-up cells were merged, the stability bench's operating point at slow_cold, 1.5 V failed first at 20 mA and, after the soft-start tracking nodes were given nodesets, at 33 mA. Gmin stepping failed, and the run ended with VOUT at -2.26 V, which the row headroom_operating_point caught (signoff sim stability, slow_cold). In a scratch copy, dropping any one of several nodeset lines made the same point converge, so the guesses were not at fault. The load was an ideal 33 mA sink, and while the pass is nearly off in Newton's first steps it pulls VOUT below ground, far from any state that the circuit can hold. Fix: the bench loads VOUT with a resistor of 1.2 V / iload, as a test board does. Every point then converges at the three corners, and the phase margin moves by under 0.2 deg (58.85 deg against 58.75 deg at slow_cold, signoff sim stability at typical, slow_cold and fast_hot). The nodeset on the unused ibias_zero sink, a guess 0.9 V below VIN for a node that sits near ground, was removed.
+
 The amplifier did not follow the ramp from 0 V
 ----------------------------------------------
 
