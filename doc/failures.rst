@@ -190,3 +190,20 @@ Ramp clamp above 0.9 V at slow_cold
 -----------------------------------
 
 ss rests at 0.9045 V at slow_cold, -40 C and 3.6 V against at most 0.9 V, and at 0.7587 V at fast_hot, 85 C and 1.5 V (signoff sim regulation at the three corners); the earlier soft-start cell gave 0.9087 V at the same point. Temperature moves the clamp by only 15 mV at one supply, but VIN moves it by 61 mV, because the core current rises about 30 % from VIN 1.5 V to 3.6 V (1.64 uA and 2.12 uA on ibias_amp at typical, signoff sim bias) through channel-length modulation of the uncascoded beta multiplier, and the clamp's IR term follows it. Doubling the length of the ramp mirror changed the clamp by under 1 mV, and a sink twice as long kept the 57 mV spread (scratch runs of the regulation deck). The row stays open.
+
+EN ramp at 3.6 V stopped as ready rose
+--------------------------------------
+
+At typical, -40 C and VIN 3.6 V, the EN ramp of the enable bench stopped with a time step too small at 127.0 us, 2.1 us after the trip, as ready rose (signoff sim enable, typical, -40 C). The cause is in the bias cell. When ready_b falls, start_b rises and turns off the start-up injector Pinject (0.5/100 um). The charge of its long channel is pushed into start_drive, which carries only the small gate of Nstart_push and junctions, and start_drive rose to 4.35 V, 0.75 V above VIN, where the drain junction of Pinject to its n-well conducts. With VIN fed directly from the source, ngspice names start_b as the trouble node instead of vin. In scratch copies of the stalled deck, 20 fF from start_drive to ground let the run through, while the same capacitance on ready_chain5 of the bias cell, or on vin_ok and vref_ok, or on vref_threshold of the enable cell did not. At fast_hot and -40 C, where the run goes through, start_drive still rises 0.76 V above VIN as ready rises (scratch run of that deck). The repair belongs to the bias cell and is not made here.
+
+Newton lost at the release of the valid flags
+---------------------------------------------
+
+The other stalls of the enable bench come where a slow input crosses the threshold of a minimum inverter during the wake-up. The VIN ramp at typical and -40 C stopped at 68.6 us as vin_low fell through the vin_ok inverter (signoff sim enable, typical, -40 C). Four of 30 mismatch samples stopped at the first inverter of the ready delay, whose input rises at about 0.3 V/us through 0.95 Mohm into 3 pF: samples 3, 17 and 24 in the EN ramp at 1.5 V and sample 18 in the VREF ramp (signoff sim enable, typical, 30 samples). In every case the step fell from between 10 and 100 ns to 1e-19 s at one time point, and the kit's resistor models reported terminal voltages beyond their vmax, so Newton had diverged and did not recover at any smaller step. ngspice names vin only because it is the first node it checks.
+
+Whether a run stalls depends on the last bit of its step history. The stalled VIN ramp ran through with its step limit written as 100n instead of 0.1u, with the supply fed directly instead of through 0.05 ohm, and with 20 fF added on vref_threshold and vref_common, two nodes that do not move at the edge (scratch runs of the stalled deck). A change checked on the stalled deck alone therefore shows nothing, and this also holds for the changes of the entry on the wake-up logic above. Changes have to be judged by the number of stalled runs over many decks. Two were tried that way, and neither was kept:
+
+- 20 fF wire loads on vin_ok and vref_ok, the routes from the comparators to the run gate, which carry none in the schematic. The VIN ramp at -40 C then ran through, but sample 9 stopped at the first inverter of the ready delay (signoff sim enable, typical, 30 samples, one of 30 stalled). The same capacitance on vref_threshold and vin_mirror instead did exactly as well: the VIN ramp ran through and one of 30 samples (sample 13) stopped 8.4 us after its trip, where samples 3, 9 and 17 stopped 8.1 to 8.6 us after theirs (scratch runs of the 30 sample decks and the -40 C deck of the run before).
+- Step limits of 40 to 50 ns against 90 to 100 ns, in steps of 1 ns, on the stalled VIN ramp and on the stalled VREF ramp of sample 18 (scratch runs). The VIN ramp stalled at 42 ns, and at 97 and 98 ns, and the VREF ramp ran through at all 22 limits.
+
+The rows stay open.
