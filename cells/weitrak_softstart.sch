@@ -64,10 +64,25 @@ C {lab_pin.sym} 770 -280 0 1 {name=l24 lab=ramp}
 C {lab_pin.sym} 770 -250 0 1 {name=l25 lab=GND}
 C {lab_pin.sym} 770 -220 0 1 {name=l26 lab=clamp_tap}
 T {diode, its falling VGS offsets the ptat drop below} 790 -300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 770 -100 0 0 {name=Rclamp w=0.5u l=120.0u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {lab_pin.sym} 770 -130 0 0 {name=l27 lab=clamp_tap}
-C {lab_pin.sym} 770 -70 0 0 {name=l28 lab=GND}
-T {500 kohm, ptat drop near 0.15 V} 810 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 770 -100 0 0 {name=Rclamp1 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 770 -130 0 0 {name=l300 lab=clamp_tap}
+C {lab_pin.sym} 770 -70 0 0 {name=l301 lab=clamp_chain1}
+C {sg13g2_pr/rppd.sym} 830 -100 0 0 {name=Rclamp2 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 830 -130 0 0 {name=l302 lab=clamp_chain1}
+C {lab_pin.sym} 830 -70 0 0 {name=l303 lab=clamp_chain2}
+C {sg13g2_pr/rppd.sym} 890 -100 0 0 {name=Rclamp3 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 890 -130 0 0 {name=l304 lab=clamp_chain2}
+C {lab_pin.sym} 890 -70 0 0 {name=l305 lab=clamp_chain3}
+C {sg13g2_pr/rppd.sym} 950 -100 0 0 {name=Rclamp4 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 950 -130 0 0 {name=l306 lab=clamp_chain3}
+C {lab_pin.sym} 950 -70 0 0 {name=l307 lab=clamp_chain4}
+C {sg13g2_pr/rppd.sym} 1010 -100 0 0 {name=Rclamp5 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 1010 -130 0 0 {name=l308 lab=clamp_chain4}
+C {lab_pin.sym} 1010 -70 0 0 {name=l309 lab=clamp_chain5}
+C {sg13g2_pr/rppd.sym} 1070 -100 0 0 {name=Rclamp6 w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} 1070 -130 0 0 {name=l310 lab=clamp_chain5}
+C {lab_pin.sym} 1070 -70 0 0 {name=l311 lab=GND}
+T {six units of the bias cell's Rcore, so the ptat drop is the core's own ratio and not the rppd corner} 770 -40 0 0 0.15 0.15 {}
 
 T {start filter} 0 0 0 0 0.3 0.3 {}
 T {The amplifier sees the ramp through an RC, so its slope starts from zero. A step in slope left the loop 2 us behind and doubled the input current at fast_hot.} 0 30 0 0 0.15 0.15 {}
