@@ -71,7 +71,7 @@ T {sink gate route} 480 -260 0 0 0.15 0.15 {}
 
 
 T {cascode gate} 800 -1500 0 0 0.3 0.3 {}
-T {The feed is a long pmos on en_off and not a copy of pbias. A gate level drawn from the core made a second, dead operating point in which the cascode starves the wide leg, and Newton found it at -40 C.} 800 -1470 0 0 0.15 0.15 {}
+T {The feed is a long pmos on en_off and not a copy of pbias, so the gate level takes no part in the core's loop. A level drawn from the core gave the loop a second, dead operating point, and Newton found it at -40 C.} 800 -1470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1350 0 0 {name=Pcascode_feed l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 -1350 0 0 {name=l206 lab=en_off}
 C {lab_pin.sym} 820 -1380 0 1 {name=l207 lab=VIN}
@@ -83,14 +83,14 @@ C {lab_pin.sym} 780 -1200 0 0 {name=l210 lab=cascode_gate}
 C {lab_pin.sym} 820 -1230 0 1 {name=l211 lab=cascode_gate}
 C {lab_pin.sym} 820 -1200 0 1 {name=l212 lab=GND}
 C {lab_pin.sym} 820 -1170 0 1 {name=l213 lab=cascode_foot}
-T {lv, one low VGS of headroom under the cascodes, never more than 1.5 V across it} 840 -1250 0 0 0.15 0.15 {}
+T {lv, under 0.4 V across it, keeps the sink's drain 0.14 V up at 85 C and 1.5 V} 840 -1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -1080 0 0 {name=Ncascode_foot l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 780 -1080 0 0 {name=l214 lab=cascode_foot}
 C {lab_pin.sym} 820 -1110 0 1 {name=l215 lab=cascode_foot}
 C {lab_pin.sym} 820 -1080 0 1 {name=l216 lab=GND}
 C {lab_pin.sym} 820 -1050 0 1 {name=l217 lab=GND}
 T {long, lifts the level at 85 C and low VIN} 840 -1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -1200 0 0 {name=Cwire_cascode_gate model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 -1200 0 0 {name=Cwire_cascode_gate model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1100 -1230 0 0 {name=l218 lab=cascode_gate}
 C {lab_pin.sym} 1100 -1170 0 0 {name=l219 lab=GND}
 T {cascode gate route} 1130 -1210 0 0 0.15 0.15 {}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1680 150 0 0 {name=l220 lab=cascode_gate}
 C {lab_pin.sym} 1720 120 0 1 {name=l221 lab=ibias_ss}
 C {lab_pin.sym} 1720 150 0 1 {name=l222 lab=GND}
 C {lab_pin.sym} 1720 180 0 1 {name=l223 lab=sink_ss_drain}
-T {holds the ramp current's sink off VIN, for a clamp level independent of the supply} 1740 100 0 0 0.15 0.15 {}
+T {fixes the sink's drain, so only the core's own drift with VIN reaches the ramp} 1740 100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1950 300 0 0 {name=Msink_enable l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1930 300 0 0 {name=l119 lab=nbias}
 C {lab_pin.sym} 1970 270 0 1 {name=l120 lab=ibias_enable}

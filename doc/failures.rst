@@ -190,3 +190,51 @@ Ramp clamp above 0.9 V at slow_cold
 -----------------------------------
 
 ss rests at 0.9045 V at slow_cold, -40 C and 3.6 V against at most 0.9 V, and at 0.7587 V at fast_hot, 85 C and 1.5 V (signoff sim regulation at the three corners); the earlier soft-start cell gave 0.9087 V at the same point. Temperature moves the clamp by only 15 mV at one supply, but VIN moves it by 61 mV, because the core current rises about 30 % from VIN 1.5 V to 3.6 V (1.64 uA and 2.12 uA on ibias_amp at typical, signoff sim bias) through channel-length modulation of the uncascoded beta multiplier, and the clamp's IR term follows it. Doubling the length of the ramp mirror changed the clamp by under 1 mV, and a sink twice as long kept the 57 mV spread (scratch runs of the regulation deck). The row stays open.
+
+Soft-start sink cascoded against VIN
+------------------------------------
+
+The clamp of the entry above also missed at the crossing corners, where an earlier run gave 0.926 V and 0.747 V. Its IR term follows the ramp current that Pramp copies from Pss_diode, which Msink_ss feeds. A scratch DC sweep of the regulation deck at slow_cold and -40 C (not kept in the project) gave these currents at VIN 1.5 V and 3.6 V:
+
+============  ===========  ===========  ======
+Current       1.5 V        3.6 V        Change
+============  ===========  ===========  ======
+Core diode    0.291 uA     0.338 uA     +16 %
+Msink_ss      0.291 uA     0.402 uA     +38 %
+Mclamp        0.140 uA     0.198 uA     +41 %
+============  ===========  ===========  ======
+
+The core moves by channel-length modulation and drain-induced barrier lowering, because Pcore_mirror's drain sits at nbias and Mcore_wide's at pbias. Msink_ss adds more than the core, since its drain sits at VIN less the source-gate voltage of Pss_diode.
+
+Four changes were tried first, as scratch runs not kept in the project:
+
+- Pramp from 4 to 12 um long. The clamp did not change.
+- Every core length from 2 to 6 um, with the widths three times larger. The clamp's move with VIN fell from about 60 mV to 17 mV, but the bias start-up at slow_cold and 1.5 V grew from 1.74 us to 9.9 us.
+- The same core with Rclamp 140 um long. The clamp spanned 0.766 V to 0.906 V over the three corners and the crossing corners.
+- An lv NMOS as the clamp device, which spread further than the hv one.
+
+Three attempts followed.
+
+Attempt 1, cascodes inside the core (scratch runs not kept in the project). Cascodes biased by five Rcore units in each leg lose their headroom with the current. At slow_cold and 1.5 V the operating point settled with the injector on and the core at 10 nA, both legs starved by their cascodes, which is a start-up hazard and not only a convergence one. A cascode gate one diode above nbias in the mirror leg was tried next. With an hv diode Pcore_mirror kept only 47 mV at slow_cold, -40 C and 1.5 V, and the core fell to 0.210 uA against 0.295 uA at 3.6 V. With an lv diode the clamp moved 7 mV from 1.5 V to 3.6 V at slow_cold and -40 C, but the injector, which lifts nbias, could not raise the cascode gate, so a core that is off stays off. With the injector moved to the cascode gate, the regulation deck's operating point still fell into the latched state with ready high and the core off at several of the 20 corner, supply and temperature points, depending on the sizes. Every loop that drew the cascode gate from the core's own current behaved this way.
+
+Attempt 2, a cascode gate outside the loop (signoff sim regulation at the three corners). A long hv PMOS on en_off feeds an lv diode over a long hv diode, and this level drives a cascode of two units on the wide leg and one of one unit on Msink_ss. Rclamp became six units of Rcore and Mclamp 1/3.5 um. The clamp read 0.814 to 0.840 V at typical, 0.774 to 0.803 V at fast_hot and 0.852 to 0.878 V at slow_cold, except at slow_cold, -40 C, 1.5 V and 20 mA. There the operating point failed Newton, gmin stepping and source stepping, and the transient operating point settled with ss at -0.563 V, so regulation_hold read 2773 mV. A scratch rerun of that deck without the wide-leg cascode converged directly. With a cascode of one unit it failed the same way, and with four units or a 50 um feed it stepped and then reached the regulating state. A scratch operating point of the unchanged netlist without the deck's save line converged directly, so the outcome hangs on Newton's path and not on a second state of the circuit.
+
+Attempt 3, kept. The core is left as it was, and only Msink_ss is cascoded, by Ncascode_ss from the same feed. The feed's level is 0.63 to 1.41 V over the corners, so Msink_ss's drain sits 0.14 to 0.60 V up, and the lv device never has more than 0.4 V between its terminals (scratch operating points of the regulation deck). Rclamp is six units of Rcore in series, so its drop is the core's own resistor ratio, and Mclamp is kept at 1/3 um. The clamp now reads as follows (signoff sim regulation, and regulation at the crossing corners of crossings/weitrak_crossings.toml):
+
+==========================  ================  ======
+Corner                      ss at the clamp   Row
+==========================  ================  ======
+typical                     0.810 to 0.855 V  met
+slow_cold                   0.846 to 0.892 V  met
+fast_hot                    0.772 to 0.819 V  met
+slow_devices_fast_passives  0.866 to 0.911 V  missed
+fast_devices_slow_passives  0.753 to 0.800 V  met
+slow_cold_high_supply       0.846 to 0.892 V  met
+fast_hot_low_supply         0.772 to 0.819 V  met
+==========================  ================  ======
+
+The 30 mismatch samples at typical, -40 C and 1.5 V give 0.785 to 0.857 V (signoff sim regulation, typical, 30 samples). The clamp still moves 37 to 46 mV from VIN 1.5 V to 3.6 V, because the core's own drift remains and the larger IR term follows it. The spread over the crossing corners is 0.157 V against a window of 0.15 V, so no choice of Mclamp and Rclamp meets them all, and slow_devices_fast_passives stays open at 3.6 V. A cascoded core with a start-up path that always converges would close it.
+
+The mismatch run of the bias bench was sensitive to the new nodes. With a 30 fF wire load on cascode_gate, two of its 60 samples stopped with a time step too small at the ready edge (typical, 1.5 V sample 15 and 3.6 V sample 21). A 30 fF load on sink_ss_drain let both run through, but then a third sample stalled, and the regulation deck at slow_cold, -40 C, 1.5 V and 20 mA again left its operating point (ss at -0.515 V). That deck fails the same way on the main-branch netlist when 30 fF is added to ibias_zero, so its operating point hangs on Newton's path there as well (scratch runs of the stalled decks, not kept in the project). With 60 fF on cascode_gate every mismatch sample ran, but the bias bench stalled at slow_cold and 3.6 V. The route is now 10 fF, with which the stalled samples, the six bias decks and the regulation deck run through.
+
+The other rows hold. The bias start-up at slow_cold and 1.5 V is 11.36 us and ready rises at 1.01 to 1.17 of the final core current (signoff sim bias at the three corners). The start-up time at slow_cold and 1.5 V grew from 143.1 us to 145.8 us, because Msink_ss at its lower drain voltage gives a slightly smaller ramp current at 1.5 V, and the inrush peaks at 28.8, 33.7 and 40.0 mA at slow_cold, typical and fast_hot (signoff sim startup at the three corners). The ground current at typical fell from 87.3 uA to 85.5 uA (signoff sim quiescent, typical), and the shut-down current is at most 0.10 uA (signoff sim shutdown at the three corners).
