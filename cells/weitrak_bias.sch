@@ -90,7 +90,7 @@ C {lab_pin.sym} 820 -1110 0 1 {name=l215 lab=cascode_foot}
 C {lab_pin.sym} 820 -1080 0 1 {name=l216 lab=GND}
 C {lab_pin.sym} 820 -1050 0 1 {name=l217 lab=GND}
 T {long, lifts the level at 85 C and low VIN} 840 -1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -1200 0 0 {name=Cwire_cascode_gate model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 -1200 0 0 {name=Cwire_cascode_gate model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1100 -1230 0 0 {name=l218 lab=cascode_gate}
 C {lab_pin.sym} 1100 -1170 0 0 {name=l219 lab=GND}
 T {cascode gate route} 1130 -1210 0 0 0.15 0.15 {}

@@ -235,6 +235,12 @@ fast_hot_low_supply         0.772 to 0.819 V  met
 
 The 30 mismatch samples at typical, -40 C and 1.5 V give 0.785 to 0.857 V (signoff sim regulation, typical, 30 samples). The clamp still moves 37 to 46 mV from VIN 1.5 V to 3.6 V, because the core's own drift remains and the larger IR term follows it. The spread over the crossing corners is 0.157 V against a window of 0.15 V, so no choice of Mclamp and Rclamp meets them all, and slow_devices_fast_passives stays open at 3.6 V. A cascoded core with a start-up path that always converges would close it.
 
-The mismatch run of the bias bench was sensitive to the new nodes. With a 30 fF wire load on cascode_gate, two of its 60 samples stopped with a time step too small at the ready edge (typical, 1.5 V sample 15 and 3.6 V sample 21). A 30 fF load on sink_ss_drain let both run through, but then a third sample stalled, and the regulation deck at slow_cold, -40 C, 1.5 V and 20 mA again left its operating point (ss at -0.515 V). That deck fails the same way on the main-branch netlist when 30 fF is added to ibias_zero, so its operating point hangs on Newton's path there as well (scratch runs of the stalled decks, not kept in the project). With 60 fF on cascode_gate every mismatch sample ran, but the bias bench stalled at slow_cold and 3.6 V. The route is now 10 fF, with which the stalled samples, the six bias decks and the regulation deck run through.
+The mismatch run of the bias bench is sensitive to the new nodes. With the 30 fF route on cascode_gate, 58 of its 60 samples give ready at 1.03 to 1.13 of the final core current, and two (typical, 1.5 V sample 15 and 3.6 V sample 21) stop with a time step too small at the ready edge (signoff sim bias, typical, 30 samples). Three wire loads were tried against it:
 
-The other rows hold. The bias start-up at slow_cold and 1.5 V is 11.36 us and ready rises at 1.01 to 1.17 of the final core current (signoff sim bias at the three corners). The start-up time at slow_cold and 1.5 V grew from 143.1 us to 145.8 us, because Msink_ss at its lower drain voltage gives a slightly smaller ramp current at 1.5 V, and the inrush peaks at 28.8, 33.7 and 40.0 mA at slow_cold, typical and fast_hot (signoff sim startup at the three corners). The ground current at typical fell from 87.3 uA to 85.5 uA (signoff sim quiescent, typical), and the shut-down current is at most 0.10 uA (signoff sim shutdown at the three corners).
+- 30 fF on sink_ss_drain. Both samples ran through in scratch runs of the stalled decks, but the signoff run stalled a third sample (3.6 V sample 27), and the regulation deck at slow_cold, -40 C, 1.5 V and 20 mA left its operating point again (ss at -0.515 V). That deck fails the same way on the main-branch netlist when 30 fF is added to ibias_zero, so its operating point hangs on Newton's path there as well (scratch runs, not kept in the project).
+- 60 fF on cascode_gate. Every mismatch sample ran, with ready at 1.03 to 1.13 of the final core current, but the bias bench stopped at slow_cold and 3.6 V, at the ready edge (signoff sim bias).
+- 10 fF on cascode_gate. The mismatch run, the bias and regulation benches and the crossing corners all ran, but the startup bench stopped at typical and 3.6 V at 12.86 us, again at the ready edge (signoff sim startup, typical).
+
+The 30 fF route is kept, since with it only the two mismatch samples stall, and ready_threshold_mismatch stays open. The stall moves with any small change of the netlist, so the ready edge needs a steadier hold loop rather than another wire load.
+
+The other rows hold. The bias start-up at slow_cold and 1.5 V is 11.36 us and ready rises at 1.01 to 1.17 of the final core current (signoff sim bias at the three corners). The start-up time at slow_cold and 1.5 V grew from 143.1 us to 145.8 us, because Msink_ss at its lower drain voltage gives a slightly smaller ramp current at 1.5 V, and the inrush peaks at 28.8, 33.7 and 40.0 mA at slow_cold, typical and fast_hot (signoff sim startup at the three corners). The ground current at typical fell from 87.3 uA to 85.5 uA (signoff sim quiescent, typical), and the shut-down current is at most 0.10 uA (signoff sim shutdown at the three corners). The wakeup bench at fast_hot and -40 C stops with a time step too small at 4.51 us, as the same deck does on the main-branch netlist (scratch run, not kept in the project).
