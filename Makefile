@@ -63,7 +63,7 @@ crossings: netlists
 	@for corner in $(CROSSING_CORNERS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			signoff sim crossings/weitrak_crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
-				> build/crossings/$$corner.$$bench.log 2>&1; \
+				--out build/crossings/$$corner.$$bench > build/crossings/$$corner.$$bench.log 2>&1; \
 			echo "$$corner $$bench exit $$?" >> build/crossings/runs.txt; \
 		done; \
 	done
