@@ -10,7 +10,6 @@ C {ipin.sym} -800 -660 0 0 {name=p2 lab=en_on}
 C {ipin.sym} -800 -620 0 0 {name=p3 lab=en_off}
 C {opin.sym} -800 -580 0 0 {name=p4 lab=ready}
 C {iopin.sym} -800 -540 0 0 {name=p5 lab=ibias_amp}
-C {iopin.sym} -800 -500 0 0 {name=p6 lab=ibias_zero}
 C {iopin.sym} -800 -460 0 0 {name=p7 lab=ibias_ss}
 C {iopin.sym} -800 -420 0 0 {name=p8 lab=ibias_enable}
 C {iopin.sym} -800 -380 0 0 {name=p9 lab=GND}
@@ -109,40 +108,29 @@ C {lab_pin.sym} 820 -250 0 1 {name=l41 lab=GND}
 C {lab_pin.sym} 820 -220 0 1 {name=l42 lab=GND}
 T {switch, leakage only} 840 -300 0 0 0.15 0.15 {}
 
-T {start-up, off once ready} 1200 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -550 0 0 {name=Pstart_enable l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1180 -550 0 0 {name=l43 lab=en_on}
-C {lab_pin.sym} 1220 -580 0 1 {name=l44 lab=VIN}
-C {lab_pin.sym} 1220 -550 0 1 {name=l45 lab=VIN}
-C {lab_pin.sym} 1220 -520 0 1 {name=l46 lab=start_b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -550 0 0 {name=Pstart_ready l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1380 -550 0 0 {name=l47 lab=ready_b}
-C {lab_pin.sym} 1420 -580 0 1 {name=l48 lab=VIN}
-C {lab_pin.sym} 1420 -550 0 1 {name=l49 lab=VIN}
-C {lab_pin.sym} 1420 -520 0 1 {name=l50 lab=start_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -400 0 0 {name=Nstart_enable l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 -400 0 0 {name=l51 lab=en_on}
-C {lab_pin.sym} 1320 -430 0 1 {name=l52 lab=start_b}
-C {lab_pin.sym} 1320 -400 0 1 {name=l53 lab=GND}
-C {lab_pin.sym} 1320 -370 0 1 {name=l54 lab=start_stack}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -300 0 0 {name=Nstart_ready l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 -300 0 0 {name=l55 lab=ready_b}
-C {lab_pin.sym} 1320 -330 0 1 {name=l56 lab=start_stack}
-C {lab_pin.sym} 1320 -300 0 1 {name=l57 lab=GND}
-C {lab_pin.sym} 1320 -270 0 1 {name=l58 lab=GND}
-T {nand of en_on and ready_b, minimum hv, no static current} 1200 -200 0 0 0.15 0.15 {}
+T {start-up} 1200 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -550 0 0 {name=Pinject l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1680 -550 0 0 {name=l59 lab=start_b}
+C {lab_pin.sym} 1680 -550 0 0 {name=l59 lab=en_off}
 C {lab_pin.sym} 1720 -580 0 1 {name=l60 lab=VIN}
 C {lab_pin.sym} 1720 -550 0 1 {name=l61 lab=VIN}
 C {lab_pin.sym} 1720 -520 0 1 {name=l62 lab=start_drive}
-T {long, well under the limiter's current at every corner} 1740 -600 0 0 0.15 0.15 {}
+T {long, well under the limiter's current at every corner. On whenever EN is high, because switching it as ready rose kicked start_drive above VIN.} 1740 -600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -400 0 0 {name=Nstart_limit l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1720 -520 1720 -430 {lab=start_drive}
 C {lab_pin.sym} 1680 -400 0 0 {name=l123 lab=nbias}
 C {lab_pin.sym} 1720 -400 0 1 {name=l124 lab=GND}
 C {lab_pin.sym} 1720 -370 0 1 {name=l125 lab=GND}
 T {two core units, takes the injector's current once the core runs} 1740 -350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1850 -550 0 0 {name=Cwire_start_drive model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1850 -580 0 0 {name=l230 lab=start_drive}
+C {lab_pin.sym} 1850 -520 0 0 {name=l231 lab=GND}
+T {route to the follower} 1880 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -400 0 0 {name=Nstart_off l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1380 -400 0 0 {name=l232 lab=en_off}
+C {lab_pin.sym} 1420 -430 0 1 {name=l233 lab=start_drive}
+C {lab_pin.sym} 1420 -400 0 1 {name=l234 lab=GND}
+C {lab_pin.sym} 1420 -370 0 1 {name=l235 lab=GND}
+T {holds start_drive low while EN is low, against the kick as Pinject turns off} 1200 -330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1950 -400 0 0 {name=Nstart_push l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1930 -400 0 0 {name=l126 lab=start_drive}
 C {lab_pin.sym} 1970 -430 0 1 {name=l127 lab=VIN}
@@ -265,12 +253,6 @@ C {lab_pin.sym} 1220 270 0 1 {name=l108 lab=ibias_amp}
 C {lab_pin.sym} 1220 300 0 1 {name=l109 lab=GND}
 C {lab_pin.sym} 1220 330 0 1 {name=l110 lab=GND}
 T {four units, 2 uA} 1180 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1450 300 0 0 {name=Msink_zero l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1430 300 0 0 {name=l111 lab=nbias}
-C {lab_pin.sym} 1470 270 0 1 {name=l112 lab=ibias_zero}
-C {lab_pin.sym} 1470 300 0 1 {name=l113 lab=GND}
-C {lab_pin.sym} 1470 330 0 1 {name=l114 lab=GND}
-T {two units, 1 uA} 1430 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 300 0 0 {name=Msink_ss l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1680 300 0 0 {name=l115 lab=nbias}
 C {lab_pin.sym} 1720 270 0 1 {name=l116 lab=sink_ss_drain}

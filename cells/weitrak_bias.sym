@@ -26,9 +26,6 @@ T {ready} -75 -127 0 0 0.2 0.2 {}
 L 7 -100 -100 -80 -100 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=ibias_amp dir=inout}
 T {ibias_amp} -75 -107 0 0 0.2 0.2 {}
-L 7 -100 -80 -80 -80 {}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=ibias_zero dir=inout}
-T {ibias_zero} -75 -87 0 0 0.2 0.2 {}
 L 7 -100 -60 -80 -60 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=ibias_ss dir=inout}
 T {ibias_ss} -75 -67 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ rreference reference_source vref 10k
 
 * the wake-up cells and bias as in the regulator
 xenable vin en vref ready en_on en_off run run_b ibias_enable 0 weitrak_enable
-xbias vin en_on en_off ready ibias_amp ibias_zero ibias_ss ibias_enable 0 weitrak_bias
+xbias vin en_on en_off ready ibias_amp ibias_ss ibias_enable 0 weitrak_bias
 xsoftstart vin ibias_ss en_on en_off run run_b pass_out ss 0 weitrak_softstart
 
 * fb from a 1.2 V source through the divider itself, so it sees the divider's impedance
@@ -34,8 +34,8 @@ chold hold 0 1
 * the enabled, running state, so the operating point needs no stepping through the latches
 .nodeset v(en_on)={vdd} v(en_off)=0 v(ready)={vdd} v(run)={vdd} v(run_b)=0 v(ss)=0.85
 .nodeset v(xenable.en_sense)=0 v(xenable.vin_ok)={vdd} v(xenable.vref_ok)={vdd}
-.nodeset v(xenable.vin_low)=0 v(xenable.vref_low)=0 v(xbias.ready_b)=0 v(xbias.start_b)={vdd}
-.nodeset v(ibias_enable)={vdd-0.85} v(ibias_amp)={vdd-0.9} v(ibias_ss)={vdd-0.85} v(ibias_zero)={vdd-0.9}
+.nodeset v(xenable.vin_low)=0 v(xenable.vref_low)=0 v(xbias.ready_b)=0
+.nodeset v(ibias_enable)={vdd-0.85} v(ibias_amp)={vdd-0.9} v(ibias_ss)={vdd-0.85}
 .nodeset v(xamplifier.common_source)=0.9 v(xamplifier.mirror)={vdd-0.85}
 
 .control

@@ -12,7 +12,7 @@ rreference reference_source vref 10k
 
 * the regulator's own blocks, with an ammeter in the amplifier's bias line
 xenable vin en vref ready en_on en_off run run_b ibias_enable 0 weitrak_enable
-xbias vin en_on en_off ready bias_meter ibias_zero ibias_ss ibias_enable 0 weitrak_bias
+xbias vin en_on en_off ready bias_meter ibias_ss ibias_enable 0 weitrak_bias
 vmeter ibias_amp bias_meter 0
 xsoftstart vin ibias_ss en_on en_off run run_b vout ss 0 weitrak_softstart
 xamplifier vin vref ss fb ibias_amp en_on gate 0 weitrak_amplifier
@@ -28,7 +28,7 @@ rload vout 0 60
 .nodeset v(en_on)=0 v(en_off)={vdd} v(ready)=0 v(run)=0 v(run_b)={vdd} v(ss)=0 v(gate)={vdd}
 .nodeset v(xenable.en_sense)={vdd} v(xenable.vin_ok)=0 v(xenable.vref_ok)=0
 .nodeset v(xenable.vin_low)={vdd} v(xenable.vref_low)={vdd}
-.nodeset v(xbias.ready_b)={vdd} v(xbias.start_b)={vdd} v(xbias.nbias)=0 v(vout)=0 v(fb)=0
+.nodeset v(xbias.ready_b)={vdd} v(xbias.nbias)=0 v(vout)=0 v(fb)=0
 
 .control
 save i(vmeter) v(en) v(ready) v(run) v(vin) v(xbias.degenerate)

@@ -23,7 +23,7 @@ rload vout 0 12k
 .nodeset v(xdut.xcore.run)=0 v(xdut.xcore.run_b)={supply} v(xdut.xcore.ss)=0
 .nodeset v(xdut.xcore.xenable.en_sense)={supply} v(xdut.xcore.xenable.vin_ok)=0 v(xdut.xcore.xenable.vref_ok)=0
 .nodeset v(xdut.xcore.xenable.vin_low)={supply} v(xdut.xcore.xenable.vref_low)={supply}
-.nodeset v(xdut.xcore.xbias.ready_b)={supply} v(xdut.xcore.xbias.start_b)={supply}
+.nodeset v(xdut.xcore.xbias.ready_b)={supply}
 .nodeset v(xdut.xcore.gate)={supply} v(xdut.xcore.xbias.nbias)=0 v(vout)=0 v(xdut.fb)=0
 
 .control

@@ -23,9 +23,8 @@ iload vout 0 {iload}
 .nodeset v(xdut.xcore.gate)={vlow-0.75-18*iload}
 .nodeset v(xdut.xcore.xenable.en_sense)=0 v(xdut.xcore.xenable.vin_ok)={vlow} v(xdut.xcore.xenable.vref_ok)={vlow}
 .nodeset v(xdut.xcore.xenable.vin_low)=0 v(xdut.xcore.xenable.vref_low)=0 v(xdut.xcore.xbias.ready_b)=0
-.nodeset v(xdut.xcore.xbias.start_b)={vlow}
 .nodeset v(xdut.xcore.ibias_enable)={vlow-0.85} v(xdut.xcore.ibias_amp)={vlow-0.9}
-.nodeset v(xdut.xcore.ibias_ss)={vlow-0.85} v(xdut.xcore.ibias_zero)={vlow-0.9}
+.nodeset v(xdut.xcore.ibias_ss)={vlow-0.85}
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={vlow-0.85}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
 

@@ -25,9 +25,8 @@ rload vout 0 {rload}
 .nodeset v(xdut.xcore.xenable.en_sense)=0 v(xdut.xcore.xenable.vin_ok)={vdd} v(xdut.xcore.xenable.vref_ok)={vdd}
 .nodeset v(xdut.xcore.xenable.vin_low)=0 v(xdut.xcore.xenable.vref_low)=0 v(xdut.xcore.xbias.ready_b)=0
 .nodeset v(xdut.xcore.xenable.ready_late)={vdd} v(xdut.xcore.xsoftstart.track)=0
-.nodeset v(xdut.xcore.xbias.start_b)={vdd}
 .nodeset v(xdut.xcore.ibias_enable)={vdd-0.85} v(xdut.xcore.ibias_amp)={vdd-0.9}
-.nodeset v(xdut.xcore.ibias_ss)={vdd-0.85} v(xdut.xcore.ibias_zero)={vdd-0.9}
+.nodeset v(xdut.xcore.ibias_ss)={vdd-0.85}
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={vdd-0.85}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
 

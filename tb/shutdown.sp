@@ -22,7 +22,7 @@ rload vout 0 12k
 .nodeset v(xdut.xcore.run)=0 v(xdut.xcore.run_b)={vdd} v(xdut.xcore.ss)=0
 .nodeset v(xdut.xcore.xenable.en_sense)={vdd} v(xdut.xcore.xenable.vin_ok)=0 v(xdut.xcore.xenable.vref_ok)=0
 .nodeset v(xdut.xcore.xenable.vin_low)={vdd} v(xdut.xcore.xenable.vref_low)={vdd}
-.nodeset v(xdut.xcore.xbias.ready_b)={vdd} v(xdut.xcore.xbias.start_b)={vdd}
+.nodeset v(xdut.xcore.xbias.ready_b)={vdd}
 .nodeset v(xdut.xcore.gate)={vdd} v(xdut.xcore.xbias.nbias)=0 v(vout)=0 v(xdut.fb)=0
 
 .control

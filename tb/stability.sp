@@ -26,7 +26,6 @@ rload vout 0 {1.2/iload}
 .nodeset v(xdut.gate)={vdd-0.75-18*iload}
 .nodeset v(xdut.xenable.en_sense)=0 v(xdut.xenable.vin_ok)={vdd} v(xdut.xenable.vref_ok)={vdd}
 .nodeset v(xdut.xenable.vin_low)=0 v(xdut.xenable.vref_low)=0 v(xdut.xbias.ready_b)=0
-.nodeset v(xdut.xbias.start_b)={vdd}
 .nodeset v(xdut.ibias_ss)={vdd-0.85}
 .nodeset v(xdut.xamplifier.common_source)=0.9 v(xdut.xamplifier.mirror)={vdd-0.85}
 .nodeset v(vout)=1.2 v(divider_tap)=0.5 v(amplifier_input)=0.5

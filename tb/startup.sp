@@ -30,7 +30,7 @@ rload vout 0 {rload}
 .nodeset v(xdut.xcore.run)=0 v(xdut.xcore.run_b)={vdd*(1-slow_supply)} v(xdut.xcore.ss)=0
 .nodeset v(xdut.xcore.xenable.en_sense)={vdd*(1-slow_supply)} v(xdut.xcore.xenable.vin_ok)=0 v(xdut.xcore.xenable.vref_ok)=0
 .nodeset v(xdut.xcore.xenable.vin_low)={vdd*(1-slow_supply)} v(xdut.xcore.xenable.vref_low)={vdd*(1-slow_supply)}
-.nodeset v(xdut.xcore.xbias.ready_b)={vdd*(1-slow_supply)} v(xdut.xcore.xbias.start_b)={vdd*(1-slow_supply)}
+.nodeset v(xdut.xcore.xbias.ready_b)={vdd*(1-slow_supply)}
 .nodeset v(xdut.xcore.gate)={vdd*(1-slow_supply)} v(xdut.xcore.xbias.nbias)=0 v(vout)=0 v(xdut.fb)=0
 * the idle amplifier's nodes rest on leakage alone; without these guesses the drawn
 * cell's operating point failed at slow_cold
