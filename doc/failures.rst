@@ -266,3 +266,19 @@ The mismatch run of the bias bench is sensitive to the new nodes. With the 30 fF
 The 30 fF route is kept, since with it only the two mismatch samples stall, and ready_threshold_mismatch stays open. The stall moves with any small change of the netlist, so the ready edge needs a steadier hold loop rather than another wire load.
 
 The other rows hold. The bias start-up at slow_cold and 1.5 V is 11.36 us and ready rises at 1.01 to 1.17 of the final core current (signoff sim bias at the three corners). The start-up time at slow_cold and 1.5 V grew from 143.1 us to 145.8 us, because Msink_ss at its lower drain voltage gives a slightly smaller ramp current at 1.5 V, and the inrush peaks at 28.8, 33.7 and 40.0 mA at slow_cold, typical and fast_hot (signoff sim startup at the three corners). The ground current at typical fell from 87.3 uA to 85.5 uA (signoff sim quiescent, typical), and the shut-down current is at most 0.10 uA (signoff sim shutdown at the three corners). The wakeup bench at fast_hot and -40 C stops with a time step too small at 4.51 us, as the same deck does on the main-branch netlist (scratch run, not kept in the project).
+
+Start-up injector kicked above VIN as ready rose
+------------------------------------------------
+
+With the drawn amplifier, the restart bench stopped with a time step too small at slow_cold and 3.6 V (signoff sim restart, slow_cold), and so did the EN ramp of the enable bench at typical, -40 C and 3.6 V. Both runs stopped as ready rose. The injector Pinject (0.5/100 um) was switched by the nand of en_on and ready_b, and when start_b rose by 3.5 V in about 10 ns, Pinject's channel charge went into start_drive, a node with almost no capacitance. start_drive went to 4.3 V, 0.7 V above VIN, forward-biased Pinject's drain junction and pushed nbias from 0.65 V to 0.80 V through Nstart_push (scratch run of the stalled restart deck). The same schematic with the amplifier drawn as a schematic ran through, so the stall itself depended on Newton's path, but the kick was there in both.
+
+The gating was not needed. Nstart_limit, two units of the core, takes the injector's current once the core runs, so the injector stops by itself. Fix: Pinject's gate is en_off, so it is on whenever EN is high and nothing switches it as ready rises, the nand is removed, start_drive carries a 20 fF wire load, and Nstart_off (0.5/2 um) holds start_drive low while EN is low, because Pinject turning off at EN falling kicked it the same way and stopped the restart bench at slow_cold and 1.5 V. A first Nstart_off of 1/0.5 um stopped the restart bench at typical and 3.6 V as EN fell (signoff sim restart, typical), and the weaker one ran through both that deck and the slow_cold one (scratch runs of the stalled decks). In steady state start_drive sits at 0.14 V, far below nbias, so Nstart_push is off (scratch operating point at slow_cold_high_supply). With this change the stalled restart decks at slow_cold, 1.5 V and 3.6 V ran through in scratch runs. A second effect is that the state with ready latched high and the core off is no longer a solution, because the injector runs whatever ready does. The stability bench's operating point had fallen into that state at slow_cold_high_supply in two of six points, and all six now converge (signoff sim stability at slow_cold_high_supply of crossings/weitrak_crossings.toml). The bias start-up is 11.8 us at slow_cold and 1.5 V, and the start-up time there is 146.3 us (signoff sim bias and startup, slow_cold).
+
+The ibias_zero sink of the bias cell, left without a load when the zero network lost its standing current, is removed with its port.
+
+Operating points that hang on Newton's path
+-------------------------------------------
+
+After the changes above, the whole signoff run still found the stability bench's operating point with VOUT near 0 V at slow_cold, 3.3 V, 1 ohm and 20 mA and at 1.5 V and 20 mA (signoff run signoff/weitrak.toml). A scratch rerun of the same deck without its save line converged to the regulating state directly, and so did copies with any one of several nodeset lines removed, while others fell into states that the circuit cannot hold (ss near 0 V with the ramp current flowing). The outcome depends on the path that Newton takes from the guesses, not on a second state of the circuit. The stability and regulation benches therefore check VOUT after the operating point and, where it is more than 0.1 V from 1.2 V, search again from the same guesses with gmin stepping first and then with source stepping. The rows stability_operating_point, headroom_operating_point and regulation_hold still read the state that is used, so a search that ends off the regulating state still fails its row. With the retry every stability row is met at slow_cold (signoff sim stability, slow_cold).
+
+The retry does not rescue the mismatch samples of regulation_mismatch. At slow_cold, -40 C, 1.5 V and 20 mA, 9 of 30 samples fail all three searches, and the transient fallback leaves ss below ground and VOUT far negative. The other 21 give 1.1963 to 1.2028 V (signoff sim regulation, slow_cold, 30 samples). The failing sample 1 fails in the same way with the bias and soft-start cells as they were before the sink cascode, and two of four failing samples converged once the soft-start's tracking nodes were given nodesets (scratch reruns, not kept). The row stays open.

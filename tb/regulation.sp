@@ -32,8 +32,21 @@ iload vout 0 {iload}
 .control
 save v(vout) v(xdut.xcore.ss) v(xdut.xcore.xamplifier.common_source)
 + v(xdut.xcore.xamplifier.drain_fb) v(xdut.xcore.xamplifier.drain_ref)
+let vout_op = 0
 op
 let vout_op = v(vout)
+* Newton's path from these guesses decides, at a few points, between the regulating state and a stalled
+* one; there the search is repeated from the same guesses with gmin stepping first, then source stepping
+if abs(vout_op - 1.2) > 0.1
+  option noopiter
+  op
+  let vout_op = v(vout)
+end
+if abs(vout_op - 1.2) > 0.1
+  option gminsteps=0
+  op
+  let vout_op = v(vout)
+end
 let pair_vsd_fb = v(xdut.xcore.xamplifier.common_source) - v(xdut.xcore.xamplifier.drain_fb)
 let pair_vsd_ref = v(xdut.xcore.xamplifier.common_source) - v(xdut.xcore.xamplifier.drain_ref)
 let pair_vsd_v = vecmin(pair_vsd_fb)

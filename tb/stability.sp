@@ -35,8 +35,21 @@ rload vout 0 {1.2/iload}
 .control
 save v(divider_tap) i(vprobe) v(vout) v(vin) v(xdut.xzero.chain_gate)
 + v(xdut.gate) v(amplifier_input) v(xdut.xamplifier.sink_out)
+let vout_op_v = 0
 op
 let vout_op_v = v(vout)
+* Newton's path from these guesses decides, at a few points, between the regulating state and a stalled
+* one; there the search is repeated from the same guesses with gmin stepping first, then source stepping
+if abs(vout_op_v - 1.2) > 0.1
+  option noopiter
+  op
+  let vout_op_v = v(vout)
+end
+if abs(vout_op_v - 1.2) > 0.1
+  option gminsteps=0
+  op
+  let vout_op_v = v(vout)
+end
 let chain_vsg_v = v(vin) - v(xdut.xzero.chain_gate)
 let sink_vd_v = v(xdut.xzero.chain_gate)
 let cascode_vds_v = v(xdut.gate) - v(xdut.xamplifier.sink_out)
