@@ -29,6 +29,9 @@ iload vout 0 pwl(0 1m 20u 1m 21u 20m 150u 20m 151u 1m)
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
 
 .control
+* where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of
+* power-up, long enough for the soft start to finish at every corner, so the regulating state is reached
+optran 1 1 1 100n 400u 0
 save v(vout)
 op
 tran 0.05u 300u 0 0.2u

@@ -30,6 +30,9 @@ iload vout 0 {iload}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
 
 .control
+* where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of
+* power-up, long enough for the soft start to finish at every corner, so the regulating state is reached
+optran 1 1 1 100n 400u 0
 save v(vout) v(xdut.xcore.ss) v(xdut.xcore.xamplifier.common_source)
 + v(xdut.xcore.xamplifier.drain_fb) v(xdut.xcore.xamplifier.drain_ref)
 let vout_op = 0

@@ -33,6 +33,9 @@ rload vout 0 {1.2/iload}
 .nodeset v(xdut.xsoftstart.track_tap)=0 v(xdut.xsoftstart.ramp)=0.85
 
 .control
+* where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of
+* power-up, long enough for the soft start to finish at every corner, so the regulating state is reached
+optran 1 1 1 100n 400u 0
 save v(divider_tap) i(vprobe) v(vout) v(vin) v(xdut.xzero.chain_gate)
 + v(xdut.gate) v(amplifier_input) v(xdut.xamplifier.sink_out)
 let vout_op_v = 0

@@ -32,6 +32,9 @@ iprobe 0 xdut.xcore.xzero.chain_gate dc 0 ac 0
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
 
 .control
+* where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of
+* power-up, long enough for the soft start to finish at every corner, so the regulating state is reached
+optran 1 1 1 100n 400u 0
 save v(vout) v(vin) v(xdut.xcore.gate) v(xdut.xcore.xzero.zero_gate) v(xdut.xcore.xzero.chain_gate)
 op
 let vout_op_v = v(vout)
