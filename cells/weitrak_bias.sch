@@ -125,7 +125,7 @@ C {sg13g2_pr/cap_cpara.sym} 1850 -550 0 0 {name=Cwire_start_drive model=cparasit
 C {lab_pin.sym} 1850 -580 0 0 {name=l230 lab=start_drive}
 C {lab_pin.sym} 1850 -520 0 0 {name=l231 lab=GND}
 T {route to the follower} 1880 -560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -400 0 0 {name=Nstart_off l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -400 0 0 {name=Nstart_off l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1380 -400 0 0 {name=l232 lab=en_off}
 C {lab_pin.sym} 1420 -430 0 1 {name=l233 lab=start_drive}
 C {lab_pin.sym} 1420 -400 0 1 {name=l234 lab=GND}

@@ -59,6 +59,6 @@ Runs
    * - 2, 50 bench runs, 30 min
      - the cascoded soft-start sink and the injector that is on whenever EN is high
      - 3 runs with a row missed: ramp_clamp 0.9107 V at slow_devices_fast_passives, 85 C, 3.6 V; stability_operating_point and headroom_operating_point at slow_cold and slow_cold_high_supply, where the operating point at 1.5 V and 20 mA, and at 3.3 V, 1 ohm and 20 mA, settled with VOUT near 0 V. Every transient ran to its end.
-   * - 3, stability bench only
-     - as run 2, with the operating point searched again by gmin stepping and then source stepping where Newton's path from the guesses ends off the regulating state
-     - every stability row met at all five corners
+   * - 3, stability bench only, stopped after three corners
+     - as run 2, with the start_drive hold made weaker (0.5/2 um) and the operating point searched again by gmin stepping and then source stepping where Newton's path ends off the regulating state
+     - slow_cold and fast_hot_low_supply met every row. At slow_cold_high_supply four of six points found no operating point, and the transient fallback of 10 us left VOUT near 0 V, so the Tian data never crossed unity and the rows gave no value.

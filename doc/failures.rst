@@ -272,7 +272,7 @@ Start-up injector kicked above VIN as ready rose
 
 With the drawn amplifier, the restart bench stopped with a time step too small at slow_cold and 3.6 V (signoff sim restart, slow_cold), and so did the EN ramp of the enable bench at typical, -40 C and 3.6 V. Both runs stopped as ready rose. The injector Pinject (0.5/100 um) was switched by the nand of en_on and ready_b, and when start_b rose by 3.5 V in about 10 ns, Pinject's channel charge went into start_drive, a node with almost no capacitance. start_drive went to 4.3 V, 0.7 V above VIN, forward-biased Pinject's drain junction and pushed nbias from 0.65 V to 0.80 V through Nstart_push (scratch run of the stalled restart deck). The same schematic with the amplifier drawn as a schematic ran through, so the stall itself depended on Newton's path, but the kick was there in both.
 
-The gating was not needed. Nstart_limit, two units of the core, takes the injector's current once the core runs, so the injector stops by itself. Fix: Pinject's gate is en_off, so it is on whenever EN is high and nothing switches it as ready rises, the nand is removed, start_drive carries a 20 fF wire load, and Nstart_off (0.5/2 um) holds start_drive low while EN is low, because Pinject turning off at EN falling kicked it the same way and stopped the restart bench at slow_cold and 1.5 V. A first Nstart_off of 1/0.5 um stopped the restart bench at typical and 3.6 V as EN fell (signoff sim restart, typical), and the weaker one ran through both that deck and the slow_cold one (scratch runs of the stalled decks). In steady state start_drive sits at 0.14 V, far below nbias, so Nstart_push is off (scratch operating point at slow_cold_high_supply). With this change the stalled restart decks at slow_cold, 1.5 V and 3.6 V ran through in scratch runs. A second effect is that the state with ready latched high and the core off is no longer a solution, because the injector runs whatever ready does. The stability bench's operating point had fallen into that state at slow_cold_high_supply in two of six points, and all six now converge (signoff sim stability at slow_cold_high_supply of crossings/weitrak_crossings.toml). The bias start-up is 11.8 us at slow_cold and 1.5 V, and the start-up time there is 146.3 us (signoff sim bias and startup, slow_cold).
+The gating was not needed. Nstart_limit, two units of the core, takes the injector's current once the core runs, so the injector stops by itself. Fix: Pinject's gate is en_off, so it is on whenever EN is high and nothing switches it as ready rises, the nand is removed, start_drive carries a 20 fF wire load, and Nstart_off (1/0.5 um) holds start_drive low while EN is low, because Pinject turning off at EN falling kicked it the same way and stopped the restart bench at slow_cold and 1.5 V. With it the restart bench still stops at typical and 3.6 V as EN falls (signoff sim restart, typical). A weaker Nstart_off of 0.5/2 um ran through that deck and the slow_cold one (scratch runs of the stalled decks), but in the whole signoff run it stopped the start-up bench at typical and 1.5 V, the enable bench at fast_hot and -40 C and two of 60 bias mismatch samples, and four of six stability operating points failed at slow_cold_high_supply (signoff run signoff/weitrak.toml, signoff sim stability at slow_cold_high_supply). The 1/0.5 um device was kept, and the restart rows at typical and 3.6 V stay open. In steady state start_drive sits at 0.14 V, far below nbias, so Nstart_push is off (scratch operating point at slow_cold_high_supply). The stalled restart deck at slow_cold and 3.6 V ran through with the new gate and wire load alone, and the one at 1.5 V once Nstart_off was added (scratch runs). A second effect is that the state with ready latched high and the core off is no longer a solution, because the injector runs whatever ready does. The stability bench's operating point had fallen into that state at slow_cold_high_supply in two of six points, and all six now converge (signoff sim stability at slow_cold_high_supply of crossings/weitrak_crossings.toml). The bias start-up is 11.8 us at slow_cold and 1.5 V, and the start-up time there is 146.3 us (signoff sim bias and startup, slow_cold).
 
 The ibias_zero sink of the bias cell, left without a load when the zero network lost its standing current, is removed with its port.
 

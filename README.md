@@ -34,7 +34,7 @@ Weitrak is a low-dropout linear regulator hard macro for the IHP SG13G2 process.
 | Cell | Source | Function |
 |---|---|---|
 | weitrak_enable | cells/weitrak_enable.sch | EN detector, VIN-valid and VREF-valid comparators, run gating |
-| weitrak_bias | cells/weitrak_bias.sch | Weak-inversion PTAT bias over rppd with start-up and ready |
+| weitrak_bias | cells/weitrak_bias.sch | Weak-inversion PTAT bias over rppd with its start-up injector, ready detector and a cascoded soft-start sink |
 | weitrak_softstart | cells/weitrak_softstart.sch | Ramp current into cap_cmim, start filter, clamp, discharge while EN is low and output tracking while run is low |
 | weitrak_amplifier | cells/weitrak_amplifier.sch | Current-mirror OTA with lv input pair and soft-start input |
 | weitrak_zero | cells/weitrak_zero.sch | Cc with Rf across Mz, Mz biased from a copy of the pass gate |
@@ -148,3 +148,4 @@ The measurement code in weitrak_measure/ (phase margin from the Tian loop break,
 
 - doc/design_review.rst, the findings of the plan's reviews and what covers each.
 - doc/failures.rst, each design failure met so far, with its cause and fix.
+- doc/crossings.rst, the runs at the corners that the three signoff corners leave out.
