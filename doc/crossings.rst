@@ -62,3 +62,14 @@ Runs
    * - 3, stability bench only, stopped after three corners
      - as run 2, with the start_drive hold made weaker (0.5/2 um) and the operating point searched again by gmin stepping and then source stepping where Newton's path ends off the regulating state
      - slow_cold and fast_hot_low_supply met every row. At slow_cold_high_supply four of six points found no operating point, and the transient fallback of 10 us left VOUT near 0 V, so the Tian data never crossed unity and the rows gave no value.
+   * - 4, stability bench only, 8 runs at each corner
+     - the final design: the 1/0.5 um start_drive hold, the operating-point retry and the 400 us power-up fallback
+     - every stability row met at all five corners. The lowest phase margin is 57.97 deg at slow_devices_fast_passives, 0.1 ohm and 1 mA.
+
+Open at the crossings
+---------------------
+
+ramp_clamp misses at slow_devices_fast_passives, 85 C and 3.6 V, with 0.9107 V against at most 0.9 V (run 2). The clamp moves 37 to 46 mV between VIN 1.5 V and 3.6 V because the core current still rises with VIN, and its spread over all the corners is 0.157 V against a window of 0.15 V. The three attempts made on it are in doc/failures.rst, and the row is in signoff/pending.
+
+The start-up and line-step benches were not run at the crossings, and neither were the mismatch rows. No cell changed between run 2 and the final design, and the benches other than stability were not run again. The retry and the fallback added since run 2 act only where an operating point fails, so they leave the met runs of run 2 as they were.
+

@@ -279,6 +279,6 @@ The ibias_zero sink of the bias cell, left without a load when the zero network 
 Operating points that hang on Newton's path
 -------------------------------------------
 
-After the changes above, the whole signoff run still found the stability bench's operating point with VOUT near 0 V at slow_cold, 3.3 V, 1 ohm and 20 mA and at 1.5 V and 20 mA (signoff run signoff/weitrak.toml). A scratch rerun of the same deck without its save line converged to the regulating state directly, and so did copies with any one of several nodeset lines removed, while others fell into states that the circuit cannot hold (ss near 0 V with the ramp current flowing). The outcome depends on the path that Newton takes from the guesses, not on a second state of the circuit. The stability and regulation benches therefore check VOUT after the operating point and, where it is more than 0.1 V from 1.2 V, search again from the same guesses with gmin stepping first and then with source stepping. The rows stability_operating_point, headroom_operating_point and regulation_hold still read the state that is used, so a search that ends off the regulating state still fails its row. With the retry every stability row is met at slow_cold (signoff sim stability, slow_cold).
+After the changes above, the whole signoff run still found the stability bench's operating point with VOUT near 0 V at slow_cold, 3.3 V, 1 ohm and 20 mA and at 1.5 V and 20 mA (signoff run signoff/weitrak.toml). A scratch rerun of the same deck without its save line converged to the regulating state directly, and so did copies with any one of several nodeset lines removed, while others fell into states that the circuit cannot hold (ss near 0 V with the ramp current flowing). The outcome depends on the path that Newton takes from the guesses, not on a second state of the circuit. The stability and regulation benches therefore check VOUT after the operating point and, where it is more than 0.1 V from 1.2 V, search again from the same guesses with gmin stepping first and then with source stepping. The rows stability_operating_point, headroom_operating_point and regulation_hold still read the state that is used, so a search that ends off the regulating state still fails its row. With the retry every stability row is met at slow_cold (signoff sim stability, slow_cold). Where every search fails, ngspice falls back to a transient operating point, which by default covers only 10 us, so it ended with the soft start barely begun and VOUT near 0 V (four of six stability points at slow_cold_high_supply with the weaker start_drive hold of the entry above). The benches that start from an operating point now let that fallback run 400 us of power-up, long enough for the soft start to finish at every corner, and one of those points then reached 1.2003 V in a scratch rerun of its deck.
 
-The retry does not rescue the mismatch samples of regulation_mismatch. At slow_cold, -40 C, 1.5 V and 20 mA, 9 of 30 samples fail all three searches, and the transient fallback leaves ss below ground and VOUT far negative. The other 21 give 1.1963 to 1.2028 V (signoff sim regulation, slow_cold, 30 samples). The failing sample 1 fails in the same way with the bias and soft-start cells as they were before the sink cascode, and two of four failing samples converged once the soft-start's tracking nodes were given nodesets (scratch reruns, not kept). The row stays open.
+Neither the retry nor the fallback rescues every mismatch sample of regulation_mismatch. At slow_cold, -40 C, 1.5 V and 20 mA, 9 of 30 samples fail all three searches, and the transient fallback leaves ss below ground and VOUT far negative. The other 21 give 1.1963 to 1.2028 V (signoff sim regulation, slow_cold, 30 samples, before the fallback was lengthened). With the 400 us fallback the count is the same, nine of 30 (.ci/run of 2026-12-25). The failing sample 1 fails in the same way with the bias and soft-start cells as they were before the sink cascode, and two of four failing samples converged once the soft-start's tracking nodes were given nodesets (scratch reruns, not kept). The row stays open.

@@ -46,88 +46,79 @@ The leaf cells are drawn by hand in xschem. Netlists are built from the schemati
 
 ## Results
 
-Every figure below comes from the signoff run of 2026-12-24 (`signoff run signoff/weitrak.toml`, signoff 1.6c), simulated from the schematic netlists in ngspice with the kit's corner models. Nothing is drawn or extracted yet. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss, res and cap wcs, -40 C) and fast_hot (ff, res and cap bcs, 85 C), each with the VIN, load, ESR and temperature points that its row lists.
+Every figure below comes from the signoff run in `.ci/run` on a clean clone of 2026-12-25 (`signoff run signoff/weitrak.toml`, signoff 1.6c). weitrak_amplifier and weitrak_zero are simulated from their extracted layout (parasitic capacitance), and the other five cells from their schematic netlists, in ngspice with the kit's corner models. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss, res and cap wcs, -40 C) and fast_hot (ff, res and cap bcs, 85 C), each with the VIN, load, ESR and temperature points that its row lists. The run ends in SIGNOFF OPEN, and the CI run took 1049 s.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| function_typical, VOUT after start-up | 1.176 to 1.224 V | 1.1997 V | typical | schematic |
-| function_corners | 1.176 to 1.224 V | 1.1994 V | fast_hot | schematic |
-| regulation, over load, VIN, process and temperature | 1.176 to 1.224 V | 1.2013 V (least 1.1992 V) | fast_hot, 0.1 mA, 85 C, 3.6 V | schematic |
-| regulation_mismatch, 30 samples | at least 1.17 V | 1.1937 V | slow_cold, 1.5 V, 20 mA, -40 C | schematic |
-| phase_margin | at least 45 deg | 54.0 deg | fast_hot, 0.1 mA, 0.1 ohm | schematic |
-| load_undershoot, 1 to 20 mA | at most 80 mV | 20.8 mV | fast_hot, 1.5 V, 0.1 ohm | schematic |
-| load_overshoot, 20 to 1 mA | at most 80 mV | 24.1 mV | fast_hot, 1.5 V, 0.1 ohm | schematic |
-| startup_time, to 2 %, 20 mA | at most 150 us | 126.9 us | slow_cold, 1.5 V | schematic |
-| startup_inrush | at most 60 mA | 45.5 mA | fast_hot, 3.6 V | schematic |
-| startup_overshoot, every start-up case | at most 1.23 V | 1.2039 V | fast_hot, 3.6 V | schematic |
-| bias_startup | at most 20 us | 1.74 us | slow_cold, 1.5 V | schematic |
-| shutdown_current, EN at 0.4 V | at most 2 uA | 0.088 uA | fast_hot, 85 C, 3.6 V | schematic |
-| ground_current, 0.1 mA | at most 100 uA | 84.3 uA | typical | schematic |
-| psrr_10k, 10 mA | at least 40 dB | 53.0 dB | slow_cold | schematic |
-| model_agreement | at most 15 % | not measured | | the model is not built yet |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| function_typical, VOUT after start-up | 1.176 to 1.224 V | 1.1998 V | typical |
+| function_corners | 1.176 to 1.224 V | 1.1996 V | fast_hot |
+| regulation, over load, VIN, process and temperature | 1.176 to 1.224 V | 1.1995 to 1.2009 V | fast_hot, 0.1 mA, 85 C, 3.6 V |
+| regulation_mismatch, 30 samples | at least 1.17 V | open: 21 samples give 1.1963 to 1.2028 V, 9 find no operating point | slow_cold, 1.5 V, 20 mA, -40 C |
+| phase_margin | at least 45 deg | 58.7 deg | typical, 1 mA, 0.1 ohm |
+| load_undershoot, 1 to 20 mA | at most 80 mV | 21.8 mV | slow_cold, 1.5 V, 0.1 ohm |
+| load_overshoot, 20 to 1 mA | at most 80 mV | 23.7 mV | slow_cold, 1.5 V, 0.1 ohm |
+| startup_time, to 2 %, 20 mA | at most 150 us | 146.4 us | slow_cold, 1.5 V |
+| startup_inrush | at most 60 mA | 40.0 mA | fast_hot, 3.6 V |
+| startup_overshoot, every start-up case | at most 1.23 V | 1.2021 V | slow_cold, 1.5 V |
+| bias_startup | at most 20 us | 11.8 us | slow_cold, 1.5 V |
+| shutdown_current, EN at 0.4 V | at most 2 uA | 0.100 uA | fast_hot, 85 C, 3.6 V |
+| ground_current, 0.1 mA | at most 100 uA | 86.0 uA | typical |
+| psrr_10k, 10 mA | at least 40 dB | 54.3 dB | slow_cold |
+| model_agreement | at most 15 % | not measured | the model is not built yet |
 
-The project's own rows guard the wake-up sequence and the benches themselves.
+The project's own rows guard the repairs of the design review, the wake-up sequence and the benches themselves. Their worst figures in the same run:
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| regulation_hold, drift after the operating point | at most 2 mV | 0.005 mV | typical, -40 C, 1.5 V | schematic |
-| late_reference_inrush, VREF 200 us after EN | at most 60 mA | 43.8 mA | fast_hot, 3.6 V | schematic |
-| late_reference_overshoot | at most 1.23 V | 1.1999 V | slow_cold, 3.6 V | schematic |
-| supply_ramp_overshoot, EN tied to VIN rising at 2 mV/us | at most 1.23 V | 1.2037 V | typical, 3.6 V | schematic |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| zero_tracking, Mz's step 5 and 50 us after each load edge | at least 0.8 | 0.933 | fast_hot, 0.1 ohm |
+| zero_tau | 20 to 50 us | 22.2 to 38.7 us | fast_hot, slow_cold |
+| line_deviation, VIN 1.5 to 3.6 V and back | at most 80 mV | 11.0 mV | typical, 20 mA, 1 ohm |
+| line_zero_reference, from 5 us after each VIN edge | at most 0.15 V | 0.128 V | slow_cold, 0.1 mA, 0.1 ohm |
+| amplifier_gm | at least 500 uS | 521.3 uS | slow_cold |
+| amplifier_headroom, 1.5 V, 20 and 33 mA | at least 48 dB | 56.9 dB | slow_cold, 33 mA |
+| pair_headroom | at least 0.12 V | 0.594 V | fast_hot, 20 mA, 85 C, 3.6 V |
+| ramp_clamp | 0.75 to 0.9 V | 0.772 to 0.892 V | slow_cold, 0.1 mA, -40 C, 3.6 V |
+| ramp_clamp_mismatch, 30 samples | 0.75 to 0.9 V | 0.788 to 0.851 V | typical, -40 C, 1.5 V |
+| chain_gate_limit | at most 3.3 V | 1.114 V | slow_cold, 20 mA |
+| chain_sink_headroom | at least 0.15 V | 0.385 V | slow_cold, 20 mA |
+| ready_threshold, and 60 mismatch samples | 0.4 to 1.2 of the final current | 1.004 to 1.029 | typical, 3.6 V |
+| enable_trip_low and enable_trip_high | 0.4 to 1.1 V | 0.725 to 0.804 V | slow_cold, -40 C |
+| enable_trip_supply, from VIN 1.5 V to 3.6 V | at most 0.1 V | 15.2 mV | slow_cold, 85 C |
+| supply_valid_threshold | 1.3 to 1.5 V | 1.355 to 1.370 V | fast_hot, 85 C |
+| reference_valid_threshold | 0.2 to 0.5 V | 0.259 to 0.361 V | fast_hot, 85 C |
+| shutdown_current_low_supply, EN 0.4 V, VIN 1.5 V | at most 2 uA | 0.051 uA | fast_hot, 85 C |
+| restart_inrush, EN low for 1 to 100 us | at most 60 mA | 45.9 mA, open at typical 3.6 V | fast_hot, 1.5 V |
+| regulation_hold, stability, load-step and line-step operating points | 1.176 to 1.224 V, at most 2 mV of drift | 1.1992 to 1.2009 V, 0.011 mV | fast_hot |
 
-The ground current is judged at the typical corner only, as the specification states it. The same bench gives 47.8 uA at slow_cold and 113.6 uA at fast_hot, where the PTAT bias is highest (signoff sim quiescent at each corner).
+The ground current is judged at the typical corner only, as the specification states it. At fast_hot, where the PTAT bias is highest, the quiescent bench gives 121.6 uA (signoff sim quiescent, fast_hot, before the last bias change).
 
-The run ends in SIGNOFF OPEN. What is not met or not built yet stands in signoff/pending, which CI prints: the behavioural model and its bench, the layout of weitrak_zero, the planted faults and the crossing runs.
+What is not met or not built stands in signoff/pending, which CI prints: the behavioural model and its bench, the second circuit fault, the ramp clamp at one crossing corner, the EN and valid-threshold mismatch rows and the restart rows at typical and 3.6 V (transients that stop with a time step too small), and regulation_mismatch. The crossings are recorded in doc/crossings.rst.
 
 ## Layout
 
-weitrak_amplifier is drawn by layout/weitrak_amplifier.py, which places the kit's PCells and wires them by hand; `make gds` writes build/gds/weitrak_amplifier.gds. The 1:4 lv NMOS mirrors are two rows of twelve 20/2 um units, with the fb and reference sides in opposite halves of each row and a dummy at each end. The input pair is one row of 30/0.5 um units (Mfb and Mref four each, Mss five) in a mirror-symmetric order between two dummies, in its own n-well tied to common_source. The hv PMOS output mirror is two rows of eight 20/2 um units in ABBA order with dummies. Substrate ties run along both NMOS rows, and n-well ties along the PMOS rows.
+weitrak_amplifier and weitrak_zero are drawn, each by one KLayout script that places the kit's PCells at hand-chosen coordinates (layout/weitrak_amplifier.py and layout/weitrak_zero.py); `make gds` writes their GDS under build/gds. The other five cells are schematics.
+
+In weitrak_amplifier the 1:4 lv NMOS mirrors are two rows of twelve 20/2 um units, with the fb and reference sides in opposite halves of each row and a dummy at each end. The input pair is one row of 30/0.5 um units (Mfb and Mref four each, Mss five) in a mirror-symmetric order between two dummies, in its own n-well tied to common_source. The hv PMOS output mirror is two rows of eight 20/2 um units in ABBA order with dummies. Substrate ties run along both NMOS rows, and n-well ties along the PMOS rows.
+
+In weitrak_zero the Cc array is a 4 x 4 array of cap_cmim units, each with its own bottom plate strapped to its neighbours under one TopMetal1 sheet, over one n-well at VIN that also carries Rf, Rb and Cf, so every capacitance on Mz's gate refers to VIN.
 
 ![weitrak_amplifier layout](doc/weitrak_amplifier_layout.png)
 
-The picture is made from the GDS by doc/plot_layout.py. signoff/weitrak_amplifier.toml checks the cell on its own, and its layout key in signoff/weitrak.toml makes every row of the regulator simulate the extraction.
+![weitrak_zero layout](doc/weitrak_zero_layout.png)
 
-| Figure | Value | Run |
-|---|---|---|
-| Area | 8509 um2 | signoff run signoff/weitrak_amplifier.toml |
-| Extracted wiring capacitance | 487 fF | signoff run signoff/weitrak_amplifier.toml |
-| DRC (kit deck with latch-up rules), LVS | clean | signoff run signoff/weitrak_amplifier.toml |
-| LU.b and wide-metal spacings, own script | clean | make rules |
-| drawn_gm, transconductance of the extracted cell | 521.3 uS at slow_cold | signoff run signoff/weitrak_amplifier.toml |
+The pictures are made from the GDS by doc/plot_layout.py. Each cell has its own configuration, and its layout key in signoff/weitrak.toml makes every row of the regulator simulate its extraction.
 
-With the layout key in place, these rows of the regulator were rerun on the extracted amplifier (signoff sim BENCH at slow_cold and fast_hot, the ground current at typical). The other blocks are still schematics.
-
-| Row | Limit | slow_cold | fast_hot |
+| Figure | weitrak_amplifier | weitrak_zero | Run |
 |---|---|---|---|
-| amplifier_gm | at least 500 uS | 521.3 uS | 903.9 uS |
-| amplifier_headroom | at least 48 dB | 56.8 dB | 57.9 dB |
-| phase_margin | at least 45 deg | 61.9 deg | 56.7 deg |
-| regulation | 1.176 to 1.224 V | 1.1995 to 1.2006 V | 1.1995 to 1.2009 V |
-| regulation_mismatch, 30 samples | at least 1.17 V | 1.1965 V | |
-| load_undershoot | at most 80 mV | 19.1 mV | 17.8 mV |
-| load_overshoot | at most 80 mV | 22.6 mV | 20.1 mV |
-| startup_time | at most 150 us | 126.2 us | 63.1 us |
-| startup_inrush | at most 60 mA | 31.2 mA | 48.3 mA |
-| psrr_10k | at least 40 dB | 53.8 dB | |
-| ground_current, typical | at most 100 uA | 87.3 uA at typical | |
+| Area | 8509 um2 | 95,414 um2 | `.ci/run` of 2026-12-25, each cell's configuration |
+| Extracted wiring capacitance | 487 fF | 1413 fF | the same run |
+| DRC (kit deck with latch-up rules), LVS, extraction | clean | clean | SIGNOFF PASS in `.ci/run` of 2026-12-25 |
+| LU.b and wide-metal spacings, own script | clean | clean | make rules in the same run |
+| Cell row | drawn_gm, 521.3 uS at slow_cold | drawn_tracking, 0.933 at fast_hot | the same run |
 
 ## Tracking zero
 
-weitrak_zero is drawn by layout/weitrak_zero.py (`make gds` builds build/gds/weitrak_zero.gds), and every row of signoff/weitrak.toml simulates its extraction. Its own configuration, signoff/weitrak_zero.toml, passes DRC, LVS and its row drawn_tracking (worst 0.935 at fast_hot) in `signoff run signoff/weitrak_zero.toml`. The cell measures 95,414 um2, most of it the 4 x 4 Cc array. doc/weitrak_zero_layout.png is drawn from the GDS by doc/plot_layout.py.
-
-![weitrak_zero](doc/weitrak_zero_layout.png)
-
-Cf (6 pF) carries the pass gate's step to Mz at once, and Rb (1.4 Mohm of rhigh and 3.2 Mohm of rppd) brings the sensed level in with a time constant of about 30 us. Every capacitance on Mz's gate refers to VIN. The figures below come from the extraction (signoff sim BENCH --corner CORNER).
-
-| Row | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| zero_tracking, Mz's step 5 and 50 us after each load edge | at least 0.8 | 0.968 | 1.011 | 0.935 |
-| zero_tau | 20 to 50 us | 29.5 us | 38.7 us | 22.2 us |
-| line_deviation, VIN 1.5 to 3.6 V and back | at most 80 mV | 13.0 mV | 27.3 mV | 11.5 mV |
-| line_zero_reference, from 5 us after each VIN edge | at most 0.15 V | 0.101 V | 0.138 V | 0.060 V |
-| phase_margin | at least 45 deg | 60.5 deg | 60.3 deg | 60.5 deg |
-| load_undershoot | at most 80 mV | not run | 23.8 mV | 21.2 mV |
-| load_overshoot | at most 80 mV | not run | 25.9 mV | 22.6 mV |
+Cf (6 pF) carries the pass gate's step to Mz at once, and Rb (1.4 Mohm of rhigh and 3.2 Mohm of rppd) brings the sensed level in with a time constant of 22 to 39 us, so the zero follows the output pole within a few microseconds of a load step without waiting for the main loop. The chain has no standing current. The rows zero_tracking, zero_tau, line_deviation and line_zero_reference above hold it.
 
 ## Use
 
@@ -135,6 +126,7 @@ Cf (6 pF) carries the pass gate's step to Mz at once, and Rb (1.4 Mohm of rhigh 
 make          # netlists, then every bench at the typical corner, printing its figures
 make gds      # the drawn cells' GDS from their KLayout scripts
 make rules    # LU.b and wide-metal spacings on the drawn cells
+make crossings  # each block's shortest bench at the crossing corners, outside CI
 make test     # pytest on the measurement code, then signoff run on every configuration
 ```
 
