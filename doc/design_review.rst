@@ -111,8 +111,8 @@ The first cut was read cell by cell, bench by bench, with its tests and document
    * - C3
      - The stability, PSRR and load-step benches read their figures from whatever operating point ngspice returned. A failed one silently became a transient one.
      - serious
-     - Each bench prints VOUT at its operating point, and the load step its drift before the first edge.
-     - stability_operating_point, headroom_operating_point, psrr_operating_point, loadstep_operating_point, loadstep_hold, tracking_operating_point, linestep_operating_point. Catch shown on a copy without nodesets (below).
+     - Each bench prints VOUT at its operating point, and the load step its drift before the first edge. The stability, regulation, PSRR and line-step benches load VOUT with 1.2 V / iload, because an ideal sink held 20 mA with the pass off and VOUT below ground.
+     - stability_operating_point, headroom_operating_point, psrr_operating_point, loadstep_operating_point, loadstep_hold, tracking_operating_point, linestep_operating_point, regulation_hold and regulation_mismatch. Catch shown on a copy without nodesets (below).
    * - C4
      - The figures for the first review's R1 to R4 were printed and judged by nothing, and the transconductance was read from a device value.
      - serious
@@ -175,3 +175,8 @@ Each run below used a scratch copy of the project with one change, and signoff s
      - 4 of 8 operating points failed, so no pair_headroom catch was shown. No catch was shown for chain_gate_limit or chain_sink_headroom either.
 
 These runs used the project as it stood after the cascode repair of C7 and before the transconductance and tracking repairs.
+
+Tracking switches at the run edge
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+An earlier scratch run of the enable bench showed the nodes of the soft-start's replica divider below ground at the run edge. A scratch copy of the wakeup deck at typical, -40 C and 85 C, which saved these nodes through the wake-up (not kept in the project), gives the cause and the size. As run rises, track falls by VIN and track_b rises by VIN, and the charge that the falling gates of Ntrack_output, Ntrack_ramp and Ntrack_ss push into the divider outweighs that of the rising gate of Ptrack_output. track_tap goes to -0.165 V (85 C) and -0.180 V (-40 C) and track_top to -0.147 V and -0.157 V, below -50 mV for 0.37 to 0.50 ns and below -10 mV for 2.3 to 2.6 ns, while the divider returns them to ground. track rings 29 to 42 mV above VIN for 0.15 to 0.20 ns. The only junctions on these nodes are the n+ sources and drains of the three NMOS switches, which stay far from conduction at 0.18 V. ss moves by 0.81 mV at most and the ramp by 0.31 mV, so the start of the ramp is not disturbed. No change is made.

@@ -211,7 +211,7 @@ Whether a run stalls depends on the last bit of its step history. The stalled VI
 - 20 fF wire loads on vin_ok and vref_ok, the routes from the comparators to the run gate, which carry none in the schematic. The VIN ramp at -40 C then ran through, but sample 9 stopped at the first inverter of the ready delay (signoff sim enable, typical, 30 samples, one of 30 stalled). The same capacitance on vref_threshold and vin_mirror instead did exactly as well: the VIN ramp ran through and one of 30 samples (sample 13) stopped 8.4 us after its trip, where samples 3, 9 and 17 stopped 8.1 to 8.6 us after theirs (scratch runs of the 30 sample decks and the -40 C deck of the run before).
 - Step limits of 40 to 50 ns against 90 to 100 ns, in steps of 1 ns, on the stalled VIN ramp and on the stalled VREF ramp of sample 18 (scratch runs). The VIN ramp stalled at 42 ns, and at 97 and 98 ns, and the VREF ramp ran through at all 22 limits.
 
-The rows stay open.
+The rows stayed open until the step control of the entry on truncation error below.
 
 Soft-start sink cascoded against VIN
 ------------------------------------
@@ -272,7 +272,7 @@ Start-up injector kicked above VIN as ready rose
 
 With the drawn amplifier, the restart bench stopped with a time step too small at slow_cold and 3.6 V (signoff sim restart, slow_cold), and so did the EN ramp of the enable bench at typical, -40 C and 3.6 V. Both runs stopped as ready rose. The injector Pinject (0.5/100 um) was switched by the nand of en_on and ready_b, and when start_b rose by 3.5 V in about 10 ns, Pinject's channel charge went into start_drive, a node with almost no capacitance. start_drive went to 4.3 V, 0.7 V above VIN, forward-biased Pinject's drain junction and pushed nbias from 0.65 V to 0.80 V through Nstart_push (scratch run of the stalled restart deck). The same schematic with the amplifier drawn as a schematic ran through, so the stall itself depended on Newton's path, but the kick was there in both.
 
-The gating was not needed. Nstart_limit, two units of the core, takes the injector's current once the core runs, so the injector stops by itself. Fix: Pinject's gate is en_off, so it is on whenever EN is high and nothing switches it as ready rises, the nand is removed, start_drive carries a 20 fF wire load, and Nstart_off (1/0.5 um) holds start_drive low while EN is low, because Pinject turning off at EN falling kicked it the same way and stopped the restart bench at slow_cold and 1.5 V. With it the restart bench still stops at typical and 3.6 V as EN falls (signoff sim restart, typical). A weaker Nstart_off of 0.5/2 um ran through that deck and the slow_cold one (scratch runs of the stalled decks), but in the whole signoff run it stopped the start-up bench at typical and 1.5 V, the enable bench at fast_hot and -40 C and two of 60 bias mismatch samples, and four of six stability operating points failed at slow_cold_high_supply (signoff run signoff/weitrak.toml, signoff sim stability at slow_cold_high_supply). The 1/0.5 um device was kept, and the restart rows at typical and 3.6 V stay open. In steady state start_drive sits at 0.14 V, far below nbias, so Nstart_push is off (scratch operating point at slow_cold_high_supply). The stalled restart deck at slow_cold and 3.6 V ran through with the new gate and wire load alone, and the one at 1.5 V once Nstart_off was added (scratch runs). A second effect is that the state with ready latched high and the core off is no longer a solution, because the injector runs whatever ready does. The stability bench's operating point had fallen into that state at slow_cold_high_supply in two of six points, and all six now converge (signoff sim stability at slow_cold_high_supply of crossings/weitrak_crossings.toml). The bias start-up is 11.8 us at slow_cold and 1.5 V, and the start-up time there is 146.3 us (signoff sim bias and startup, slow_cold).
+The gating was not needed. Nstart_limit, two units of the core, takes the injector's current once the core runs, so the injector stops by itself. Fix: Pinject's gate is en_off, so it is on whenever EN is high and nothing switches it as ready rises, the nand is removed, start_drive carries a 20 fF wire load, and Nstart_off (1/0.5 um) holds start_drive low while EN is low, because Pinject turning off at EN falling kicked it the same way and stopped the restart bench at slow_cold and 1.5 V. With it the restart bench still stops at typical and 3.6 V as EN falls (signoff sim restart, typical). A weaker Nstart_off of 0.5/2 um ran through that deck and the slow_cold one (scratch runs of the stalled decks), but in the whole signoff run it stopped the start-up bench at typical and 1.5 V, the enable bench at fast_hot and -40 C and two of 60 bias mismatch samples, and four of six stability operating points failed at slow_cold_high_supply (signoff run signoff/weitrak.toml, signoff sim stability at slow_cold_high_supply). The 1/0.5 um device was kept, and the restart rows at typical and 3.6 V stayed open until the step control of the entry on truncation error below. In steady state start_drive sits at 0.14 V, far below nbias, so Nstart_push is off (scratch operating point at slow_cold_high_supply). The stalled restart deck at slow_cold and 3.6 V ran through with the new gate and wire load alone, and the one at 1.5 V once Nstart_off was added (scratch runs). A second effect is that the state with ready latched high and the core off is no longer a solution, because the injector runs whatever ready does. The stability bench's operating point had fallen into that state at slow_cold_high_supply in two of six points, and all six now converge (signoff sim stability at slow_cold_high_supply of crossings/weitrak_crossings.toml). The bias start-up is 11.8 us at slow_cold and 1.5 V, and the start-up time there is 146.3 us (signoff sim bias and startup, slow_cold).
 
 The ibias_zero sink of the bias cell, left without a load when the zero network lost its standing current, is removed with its port.
 
@@ -281,4 +281,18 @@ Operating points that hang on Newton's path
 
 After the changes above, the whole signoff run still found the stability bench's operating point with VOUT near 0 V at slow_cold, 3.3 V, 1 ohm and 20 mA and at 1.5 V and 20 mA (signoff run signoff/weitrak.toml). A scratch rerun of the same deck without its save line converged to the regulating state directly, and so did copies with any one of several nodeset lines removed, while others fell into states that the circuit cannot hold (ss near 0 V with the ramp current flowing). The outcome depends on the path that Newton takes from the guesses, not on a second state of the circuit. The stability and regulation benches therefore check VOUT after the operating point and, where it is more than 0.1 V from 1.2 V, search again from the same guesses with gmin stepping first and then with source stepping. The rows stability_operating_point, headroom_operating_point and regulation_hold still read the state that is used, so a search that ends off the regulating state still fails its row. With the retry every stability row is met at slow_cold (signoff sim stability, slow_cold). Where every search fails, ngspice falls back to a transient operating point, which by default covers only 10 us, so it ended with the soft start barely begun and VOUT near 0 V (four of six stability points at slow_cold_high_supply with the weaker start_drive hold of the entry above). The benches that start from an operating point now let that fallback run 400 us of power-up, long enough for the soft start to finish at every corner, and one of those points then reached 1.2003 V in a scratch rerun of its deck.
 
-Neither the retry nor the fallback rescues every mismatch sample of regulation_mismatch. At slow_cold, -40 C, 1.5 V and 20 mA, 9 of 30 samples fail all three searches, and the transient fallback leaves ss below ground and VOUT far negative. The other 21 give 1.1963 to 1.2028 V (signoff sim regulation, slow_cold, 30 samples, before the fallback was lengthened). With the 400 us fallback the count is the same, nine of 30 (.ci/run of 2026-12-25). The failing sample 1 fails in the same way with the bias and soft-start cells as they were before the sink cascode, and two of four failing samples converged once the soft-start's tracking nodes were given nodesets (scratch reruns, not kept). The row stays open.
+Neither the retry nor the fallback rescues every mismatch sample of regulation_mismatch. At slow_cold, -40 C, 1.5 V and 20 mA, 9 of 30 samples fail all three searches, and the transient fallback leaves ss below ground and VOUT far negative. The other 21 give 1.1963 to 1.2028 V (signoff sim regulation, slow_cold, 30 samples, before the fallback was lengthened). With the 400 us fallback the count is the same, nine of 30 (.ci/run of 2026-12-25). The failing sample 1 fails in the same way with the bias and soft-start cells as they were before the sink cascode, and two of four failing samples converged once the soft-start's tracking nodes were given nodesets (scratch reruns, not kept).
+
+The cause was the bench's load. The regulation, PSRR and line-step benches still loaded VOUT with an ideal current sink, which the stability bench had already given up. In the failing samples the sink holds 20 mA with the pass off and pulls VOUT several volts below ground, where fb lies outside the amplifier's input range, so Newton, the stepping searches and the power-up fallback all end there. Fix: these three benches load VOUT with 1.2 V / iload, as the stability bench does. All 30 samples then give 1.1963 to 1.2028 V at slow_cold, -40 C, 1.5 V and 20 mA, and ss lies at 0.827 to 0.889 V (signoff sim regulation, slow_cold, 30 samples).
+
+Truncation error too loose for the switching edges
+--------------------------------------------------
+
+After the entries above, the whole signoff run still stopped with a time step too small at two kinds of point: samples 3 and 13 of the enable bench's 30 mismatch samples, at the release of the valid flags, and the restart bench at typical and 3.6 V at 11.285 us, where EN starts to fall (signoff sim enable, typical, 30 samples, and signoff sim restart, typical). ngspice lets a step grow while its estimated truncation error stays within seven times the tolerance (trtol 7), so the steps that reach a fast edge can be long. Four changes of the simulator options were tried on the stalled decks (scratch runs, not kept in the project):
+
+- itl4 50 and 100, more Newton iterations at each time point. The restart deck stopped at the same time.
+- maxord 2. The restart deck stopped at the same time.
+- chgtol 1e-16 against 1e-14, a lower floor under the charge tolerance. The restart deck and samples 3 and 13 ran through, but in the 30-sample run sample 23 stopped at 70.5 us (signoff sim enable, typical, 30 samples, in a worktree with this option).
+- trtol 1. The restart deck and samples 3 and 13 ran through, and so did all 30 samples (signoff sim enable, typical, 30 samples, in a worktree with this option).
+
+Fix: every configuration runs with trtol 1, which holds each step's truncation error within the tolerance itself. The spec check of the whole signoff run took 936 s against 873 s in the run before (.ci/run of 2026-12-25). In the whole signoff run every row of the enable, bias, wakeup, restart and start-up benches is met at every corner and in every mismatch sample (signoff run signoff/weitrak.toml). The EN trip lies at 0.723 to 0.751 V, VIN-valid at 1.333 to 1.380 V and VREF-valid at 0.293 to 0.319 V over the 30 samples. At typical and 3.6 V the restart peaks at 37.9 mA with VOUT at most 1.2005 V, run falls 0.825 us after EN, and VOUT returns to 1.1997 V. At the other five points the worst restart figures are as before (45.9 mA, 1.2009 V, 0.889 us and 1.1986 V).

@@ -15,7 +15,9 @@ xdut vin vout 0 en vref weitrak
 
 cout vout esr_node 1u
 resr esr_node 0 {esr}
-iload vout 0 {iload}
+* a resistive load of iload at 1.2 V, as a test board has; an ideal sink would hold
+* 20 mA with the pass off and pull VOUT several volts below ground, a state no load reaches
+rload vout 0 {1.2/iload}
 
 * the enabled, running state at the low rail
 .nodeset v(xdut.xcore.en_on)={vlow} v(xdut.xcore.en_off)=0 v(xdut.xcore.ready)={vlow}

@@ -53,7 +53,7 @@ Every figure below comes from the signoff run in `.ci/run` on a clean clone of 2
 | function_typical, VOUT after start-up | 1.176 to 1.224 V | 1.1998 V | typical |
 | function_corners | 1.176 to 1.224 V | 1.1996 V | fast_hot |
 | regulation, over load, VIN, process and temperature | 1.176 to 1.224 V | 1.1995 to 1.2009 V | fast_hot, 0.1 mA, 85 C, 3.6 V |
-| regulation_mismatch, 30 samples | at least 1.17 V | open: 21 samples give 1.1963 to 1.2028 V, 9 find no operating point | slow_cold, 1.5 V, 20 mA, -40 C |
+| regulation_mismatch, 30 samples | at least 1.17 V | 1.1963 to 1.2028 V | slow_cold, 1.5 V, 20 mA, -40 C |
 | phase_margin | at least 45 deg | 58.7 deg | typical, 1 mA, 0.1 ohm |
 | load_undershoot, 1 to 20 mA | at most 80 mV | 21.8 mV | slow_cold, 1.5 V, 0.1 ohm |
 | load_overshoot, 20 to 1 mA | at most 80 mV | 23.7 mV | slow_cold, 1.5 V, 0.1 ohm |
@@ -63,17 +63,17 @@ Every figure below comes from the signoff run in `.ci/run` on a clean clone of 2
 | bias_startup | at most 20 us | 11.8 us | slow_cold, 1.5 V |
 | shutdown_current, EN at 0.4 V | at most 2 uA | 0.100 uA | fast_hot, 85 C, 3.6 V |
 | ground_current, 0.1 mA | at most 100 uA | 86.0 uA | typical |
-| psrr_10k, 10 mA | at least 40 dB | 54.3 dB | slow_cold |
+| psrr_10k, 10 mA | at least 40 dB | 54.4 dB | slow_cold |
 | model_agreement | at most 15 % | not measured | the model is not built yet |
 
 The project's own rows guard the repairs of the design review, the wake-up sequence and the benches themselves. Their worst figures in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| zero_tracking, Mz's step 5 and 50 us after each load edge | at least 0.8 | 0.933 | fast_hot, 0.1 ohm |
+| zero_tracking, Mz's step 5 and 50 us after each load edge | at least 0.8 | 0.934 | fast_hot, 0.1 ohm |
 | zero_tau | 20 to 50 us | 22.2 to 38.7 us | fast_hot, slow_cold |
-| line_deviation, VIN 1.5 to 3.6 V and back | at most 80 mV | 11.0 mV | typical, 20 mA, 1 ohm |
-| line_zero_reference, from 5 us after each VIN edge | at most 0.15 V | 0.128 V | slow_cold, 0.1 mA, 0.1 ohm |
+| line_deviation, VIN 1.5 to 3.6 V and back | at most 80 mV | 10.7 mV | typical, 20 mA, 1 ohm |
+| line_zero_reference, from 5 us after each VIN edge | at most 0.15 V | 0.126 V | slow_cold, 0.1 mA, 0.1 ohm |
 | amplifier_gm | at least 500 uS | 521.3 uS | slow_cold |
 | amplifier_headroom, 1.5 V, 20 and 33 mA | at least 48 dB | 56.9 dB | slow_cold, 33 mA |
 | pair_headroom | at least 0.12 V | 0.594 V | fast_hot, 20 mA, 85 C, 3.6 V |
@@ -83,16 +83,19 @@ The project's own rows guard the repairs of the design review, the wake-up seque
 | chain_sink_headroom | at least 0.15 V | 0.385 V | slow_cold, 20 mA |
 | ready_threshold, and 60 mismatch samples | 0.4 to 1.2 of the final current | 1.004 to 1.029 | typical, 3.6 V |
 | enable_trip_low and enable_trip_high | 0.4 to 1.1 V | 0.725 to 0.804 V | slow_cold, -40 C |
+| enable_trip_mismatch, 30 samples, VIN 1.5 V | 0.4 to 1.1 V | 0.723 to 0.751 V | typical |
 | enable_trip_supply, from VIN 1.5 V to 3.6 V | at most 0.1 V | 15.2 mV | slow_cold, 85 C |
-| supply_valid_threshold | 1.3 to 1.5 V | 1.355 to 1.370 V | fast_hot, 85 C |
-| reference_valid_threshold | 0.2 to 0.5 V | 0.259 to 0.361 V | fast_hot, 85 C |
+| supply_valid_threshold, and 30 mismatch samples | 1.3 to 1.5 V | 1.333 to 1.380 V | typical |
+| reference_valid_threshold, and 30 mismatch samples | 0.2 to 0.5 V | 0.259 to 0.361 V | fast_hot, 85 C |
 | shutdown_current_low_supply, EN 0.4 V, VIN 1.5 V | at most 2 uA | 0.051 uA | fast_hot, 85 C |
-| restart_inrush, EN low for 1 to 100 us | at most 60 mA | 45.9 mA, open at typical 3.6 V | fast_hot, 1.5 V |
+| restart_inrush, EN low for 1 to 100 us | at most 60 mA | 45.9 mA | fast_hot, 1.5 V |
+| restart_overshoot and restart_recovery | at most 1.23 V, at least 1.176 V | 1.2009 V, 1.1986 V | fast_hot 3.6 V, slow_cold 1.5 V |
+| enable_off_delay, EN falling to run low | at most 5 us | 0.889 us | fast_hot, 3.6 V |
 | regulation_hold, stability, load-step and line-step operating points | 1.176 to 1.224 V, at most 2 mV of drift | 1.1992 to 1.2009 V, 0.011 mV | fast_hot |
 
 The ground current is judged at the typical corner only, as the specification states it. At fast_hot, where the PTAT bias is highest, the quiescent bench gives 121.6 uA (signoff sim quiescent, fast_hot, before the last bias change).
 
-What is not met or not built stands in signoff/pending, which CI prints: the behavioural model and its bench, the second circuit fault, the ramp clamp at one crossing corner, the EN and valid-threshold mismatch rows and the restart rows at typical and 3.6 V (transients that stop with a time step too small), and regulation_mismatch. The crossings are recorded in doc/crossings.rst.
+What is not met or not built stands in signoff/pending, which CI prints: the behavioural model and its bench, the second circuit fault, and the ramp clamp at one crossing corner (0.9107 V against 0.9 V at slow_devices_fast_passives, 85 C and 3.6 V). The crossings are recorded in doc/crossings.rst.
 
 ## Layout
 
