@@ -65,11 +65,14 @@ Runs
    * - 4, stability bench only, 8 runs at each corner
      - the final design: the 1/0.5 um start_drive hold, the operating-point retry and the 400 us power-up fallback
      - every stability row met at all five corners. The lowest phase margin is 57.97 deg at slow_devices_fast_passives, 0.1 ohm and 1 mA.
+   * - 5, 50 bench runs, 33 min
+     - as run 4, with the regulation bench loaded by 1.2 V / iload and every simulation at trtol 1
+     - 1 run with a row missed: ramp_clamp 0.9107 V at slow_devices_fast_passives, 85 C, 3.6 V (4 of its 8 points above 0.9 V). Every other row met at all five corners, and every transient ran to its end. The lowest phase margin is 57.97 deg at slow_devices_fast_passives, 0.1 ohm and 1 mA, the highest restart peak 45.9 mA at fast_hot_low_supply, and ss at the clamp spans 0.7534 V (fast_devices_slow_passives, 85 C, 1.5 V) to 0.9107 V.
 
 Open at the crossings
 ---------------------
 
-ramp_clamp misses at slow_devices_fast_passives, 85 C and 3.6 V, with 0.9107 V against at most 0.9 V (run 2). The clamp moves 37 to 46 mV between VIN 1.5 V and 3.6 V because the core current still rises with VIN, and its spread over all the corners is 0.157 V against a window of 0.15 V. The three attempts made on it are in doc/failures.rst, and the row is in signoff/pending.
+ramp_clamp misses at slow_devices_fast_passives, 85 C and 3.6 V, with 0.9107 V against at most 0.9 V (runs 2 and 5). The clamp moves 37 to 46 mV between VIN 1.5 V and 3.6 V because the core current still rises with VIN, and its spread over all the corners is 0.157 V against a window of 0.15 V. The three attempts made on it are in doc/failures.rst, and the row is in signoff/pending.
 
-The start-up and line-step benches were not run at the crossings, and neither were the mismatch rows. No cell changed between run 2 and the final design, and the benches other than stability were not run again. The retry and the fallback added since run 2 act only where an operating point fails, so they leave the met runs of run 2 as they were.
+The start-up and line-step benches were not run at the crossings, and neither were the mismatch rows. Run 5 is on the final design.
 
