@@ -46,7 +46,7 @@ The leaf cells are drawn by hand in xschem. Netlists are built from the schemati
 
 ## Results
 
-Every figure below comes from the signoff run in `.ci/run` on a clean clone of 2026-12-25 (`signoff run signoff/weitrak.toml`, signoff 1.6c). weitrak_amplifier and weitrak_zero are simulated from their extracted layout (parasitic capacitance), and the other five cells from their schematic netlists, in ngspice with the kit's corner models. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss, res and cap wcs, -40 C) and fast_hot (ff, res and cap bcs, 85 C), each with the VIN, load, ESR and temperature points that its row lists. The run ends in SIGNOFF OPEN, and the CI run took 1049 s.
+Every figure below comes from the signoff run in `.ci/run` on a clean clone of 2026-12-25 (`signoff run signoff/weitrak.toml`, signoff 1.6c). weitrak_amplifier and weitrak_zero are simulated from their extracted layout (parasitic capacitance), and the other five cells from their schematic netlists, in ngspice with the kit's corner models. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss, res and cap wcs, -40 C) and fast_hot (ff, res and cap bcs, 85 C), each with the VIN, load, ESR and temperature points that its row lists. The run ends in SIGNOFF OPEN, and the CI run took 897 s.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -93,7 +93,7 @@ The project's own rows guard the repairs of the design review, the wake-up seque
 | enable_off_delay, EN falling to run low | at most 5 us | 0.889 us | fast_hot, 3.6 V |
 | regulation_hold, stability, load-step and line-step operating points | 1.176 to 1.224 V, at most 2 mV of drift | 1.1992 to 1.2009 V, 0.011 mV | fast_hot |
 
-The ground current is judged at the typical corner only, as the specification states it. At fast_hot, where the PTAT bias is highest, the quiescent bench gives 121.6 uA (signoff sim quiescent, fast_hot, before the last bias change).
+The ground current is judged at the typical corner only, as the specification states it. At fast_hot, where the PTAT bias is highest, the quiescent bench gives 122.1 uA (signoff sim quiescent, fast_hot).
 
 What is not met or not built stands in signoff/pending, which CI prints: the behavioural model and its bench, the second circuit fault, and the ramp clamp at one crossing corner (0.9107 V against 0.9 V at slow_devices_fast_passives, 85 C and 3.6 V). The crossings are recorded in doc/crossings.rst.
 
@@ -117,7 +117,7 @@ The pictures are made from the GDS by doc/plot_layout.py. Each cell has its own 
 | Extracted wiring capacitance | 487 fF | 1413 fF | the same run |
 | DRC (kit deck with latch-up rules), LVS, extraction | clean | clean | SIGNOFF PASS in `.ci/run` of 2026-12-25 |
 | LU.b and wide-metal spacings, own script | clean | clean | make rules in the same run |
-| Cell row | drawn_gm, 521.3 uS at slow_cold | drawn_tracking, 0.933 at fast_hot | the same run |
+| Cell row | drawn_gm, 521.3 uS at slow_cold | drawn_tracking, 0.934 at fast_hot | the same run |
 
 ## Tracking zero
 
