@@ -263,7 +263,7 @@ The mismatch run of the bias bench is sensitive to the new nodes. With the 30 fF
 - 60 fF on cascode_gate. Every mismatch sample ran, with ready at 1.03 to 1.13 of the final core current, but the bias bench stopped at slow_cold and 3.6 V, at the ready edge (signoff sim bias).
 - 10 fF on cascode_gate. The mismatch run, the bias and regulation benches and the crossing corners all ran, but the startup bench stopped at typical and 3.6 V at 12.86 us, again at the ready edge (signoff sim startup, typical).
 
-The 30 fF route is kept, since with it only the two mismatch samples stall, and ready_threshold_mismatch stays open. The stall moves with any small change of the netlist, so the ready edge needs a steadier hold loop rather than another wire load.
+The 30 fF route is kept, since with it only the two mismatch samples stall. ready_threshold_mismatch stayed open until the injector change of the entry on the start-up injector below. Since then all 60 samples run, with ready at 1.007 to 1.029 of the final core current (.ci/run of 2026-12-25). The stall moves with any small change of the netlist, so the ready edge needs a steadier hold loop rather than another wire load.
 
 The other rows hold. The bias start-up at slow_cold and 1.5 V is 11.36 us and ready rises at 1.01 to 1.17 of the final core current (signoff sim bias at the three corners). The start-up time at slow_cold and 1.5 V grew from 143.1 us to 145.8 us, because Msink_ss at its lower drain voltage gives a slightly smaller ramp current at 1.5 V, and the inrush peaks at 28.8, 33.7 and 40.0 mA at slow_cold, typical and fast_hot (signoff sim startup at the three corners). The ground current at typical fell from 87.3 uA to 85.5 uA (signoff sim quiescent, typical), and the shut-down current is at most 0.10 uA (signoff sim shutdown at the three corners). The wakeup bench at fast_hot and -40 C stops with a time step too small at 4.51 us, as the same deck does on the main-branch netlist (scratch run, not kept in the project).
 

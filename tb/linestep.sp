@@ -15,8 +15,8 @@ xdut vin vout 0 en vref weitrak
 
 cout vout esr_node 1u
 resr esr_node 0 {esr}
-* a resistive load of iload at 1.2 V, as a test board has; an ideal sink would hold
-* 20 mA with the pass off and pull VOUT several volts below ground, a state no load reaches
+* a resistive load of iload at 1.2 V, as a test board has; an ideal sink would hold its
+* current with the pass off and pull VOUT several volts below ground, a state no load reaches
 rload vout 0 {1.2/iload}
 
 * the enabled, running state at the low rail
