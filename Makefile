@@ -1,7 +1,7 @@
 CELLS := weitrak_enable weitrak_bias weitrak_softstart weitrak_amplifier \
          weitrak_zero weitrak_pass weitrak_divider
 BENCHES := regulation stability loadstep startup bias shutdown quiescent psrr
-BENCHES += tracking linestep
+BENCHES += tracking linestep model
 CONFIGS := $(wildcard signoff/*.toml)
 NETLIST_DIR := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -12,9 +12,9 @@ export PDK = ihp-sg13g2
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists gds typical test rules crossings clean
+.PHONY: all netlists gds model typical test rules crossings clean
 
-all: netlists typical
+all: netlists model typical
 
 netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
@@ -33,11 +33,18 @@ build/gds/%.gds: layout/%.py
 	$(PYTHON_EXE) $<
 	@test -s $@ || { echo "no layout for $*"; exit 1; }
 
+# behavioural model, compiled for ngspice
+model: build/model/weitrak.osdi
+
+build/model/weitrak.osdi: model/weitrak.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # LU.b and the wide-metal spacings, measured apart from the kit's deck
 rules: gds
 	$(PYTHON) -m weitrak_rules $(LAYOUTS)
 
-typical: netlists
+typical: netlists model
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/weitrak.toml $$bench --corner typical --samples 0 \
@@ -46,7 +53,7 @@ typical: netlists
 			|| { echo "$$bench printed no figures"; exit 1; }; \
 	done
 
-test: netlists gds rules
+test: netlists gds model rules
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
