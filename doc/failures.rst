@@ -296,3 +296,10 @@ After the entries above, the whole signoff run still stopped with a time step to
 - trtol 1. The restart deck and samples 3 and 13 ran through, and so did all 30 samples (signoff sim enable, typical, 30 samples, in a worktree with this option).
 
 Fix: every configuration runs with trtol 1, which holds each step's truncation error within the tolerance itself. The spec check of the whole signoff run took 936 s against 873 s in the run before (.ci/run of 2026-12-25). In the whole signoff run every row of the enable, bias, wakeup, restart and start-up benches is met at every corner and in every mismatch sample (signoff run signoff/weitrak.toml). The EN trip lies at 0.723 to 0.751 V, VIN-valid at 1.333 to 1.380 V and VREF-valid at 0.293 to 0.319 V over the 30 samples. At typical and 3.6 V the restart peaks at 37.9 mA with VOUT at most 1.2005 V, run falls 0.825 us after EN, and VOUT returns to 1.1997 V. At the other five points the worst restart figures are as before (45.9 mA, 1.2009 V, 0.889 us and 1.1986 V).
+
+Line-step zero error read after its opening
+-------------------------------------------
+
+The line-step measurement judges Mz's source-gate error from 5 us after each VIN edge on, but it took the largest error over the samples at or after that time. The first of them can lie a whole time step later (0.2 us in the benches), and an error that decays from the edge is largest at 5 us, so the figure came out low. A test deck with a known answer showed it: a 2.1 V rise over 1 us on a gate held 0.8 V under VIN through 1 Mohm, with 18 pF to VIN and 2 pF to ground, leaves an error of 0.16771 V at 5 us, and the measurement read 0.16687 V from the sample at 55.1 us (pytest tests/test_linestep.py, deck tests/cases/linestep_first_order.sp). Fix: the error at exactly 5 us is interpolated from the samples on either side and judged with the rest. The deck then reads 0.16771 V.
+
+On the line-step bench the row's worst point at each corner, 0.1 mA and 0.1 ohm, is unchanged at 0.0972, 0.1265 and 0.0604 V at typical, slow_cold and fast_hot, because its error peaks 6 to 7 us after the rising edge. The 20 mA points read up to 1.5 % higher, for example 0.0609 V against 0.0600 V at typical and 0.1 ohm (signoff sim linestep at the three corners, each run's data read by both versions of the measurement).

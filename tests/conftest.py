@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,58 @@ import pytest
 
 PROJECT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+def run_deck(name, folder):
+    """Run tests/cases/name in folder with ngspice on one thread."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    shutil.copy(CASES / name, folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    completed = subprocess.run(
+        ["timeout", "120", ngspice, "-b", name],
+        cwd=folder,
+        capture_output=True,
+        text=True,
+    )
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+
+
+class RampResponse:
+    """Response of N(s) / D(s) to an input ramping from 0 to 1 over duration, D of second order with complex poles.
+
+    From the end of the ramp on it is level + Re[weight exp(pole t)], t counted from the start of the ramp.
+    """
+
+    def __init__(self, numerator, denominator, duration):
+        poles = numpy.roots(denominator)
+        self.pole = poles[poles.imag > 0][0]
+        self.duration = duration
+        self.level = numpy.polyval(numerator, 0) / numpy.polyval(denominator, 0)
+        # step response level + Re[residue exp(pole t)], both poles' residues summed
+        derivative = numpy.polyval(numpy.polyder(denominator), self.pole)
+        residue = 2 * numpy.polyval(numerator, self.pole) / (self.pole * derivative)
+        # the ramp averages the step response over the last duration
+        self.weight = residue * (1 - numpy.exp(-self.pole * duration)) / (self.pole * duration)
+
+    def __call__(self, time):
+        return self.level + (self.weight * numpy.exp(self.pole * time)).real
+
+    def extremes(self, count):
+        """The first count times after the ramp where Re[weight pole exp(pole t)] is zero."""
+        frequency = self.pole.imag
+        phase = numpy.angle(self.weight * self.pole)
+        first = numpy.ceil((frequency * self.duration + phase - numpy.pi / 2) / numpy.pi)
+        return (numpy.pi / 2 + (first + numpy.arange(count)) * numpy.pi - phase) / frequency
+
+
+def follower_loop(amplifier_gm, amplifier_resistance, amplifier_capacitance, pass_gm, output_capacitance):
+    """Denominator in s of the decks' loop, an amplifier into R and C driving a follower pass onto the output."""
+    amplifier_time = amplifier_resistance * amplifier_capacitance
+    return numpy.polyadd(
+        numpy.polymul([output_capacitance, pass_gm], [amplifier_time, 1]),
+        [pass_gm * amplifier_gm * amplifier_resistance],
+    )
 
 
 def write_table(path, columns):

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from conftest import assert_failure, run_measure, write_table
+from conftest import RampResponse, assert_failure, follower_loop, run_deck, run_measure, write_table
 
 UP = 20e-6
 DOWN = 150e-6
@@ -158,3 +158,24 @@ def test_damaged_file_fails(tmp_path, damage, message):
 
 def test_missing_file_fails(tmp_path):
     assert_failure(run_measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6"), "file not found")
+
+
+def test_ngspice_two_pole_deck(tmp_path, measure):
+    run_deck("loadstep_two_pole.sp", tmp_path)
+    results = measure(tmp_path, "loadstep", "--up", "20e-6", "--down", "150e-6", "--stop", "300e-6")
+
+    # output impedance (1 + s R C) / D(s) of the deck's loop, for load edges of 1 us
+    denominator = follower_loop(0.9e-3, 1e6, 1e-9, 0.4, 1e-6)
+    impedance = RampResponse([1e-3, 1], denominator, 1e-6)
+    peak = impedance(impedance.extremes(1)[0])
+
+    # the edge takes 1.5 % off the peak of a step, more than the tolerance below
+    step = RampResponse([1e-3, 1], denominator, 1e-12)
+    assert step(step.extremes(1)[0]) > 1.01 * peak
+
+    # 19 mA up and 14 mA down, each edge's ringing down by exp(-25) before the next;
+    # 0.2 us samples leave a peak of 6e5 rad/s within (6e5 x 0.2 us)^2 / 8 = 0.18 %
+    assert results["undershoot_mv"] == pytest.approx(19 * peak, rel=2e-3)
+    assert results["overshoot_mv"] == pytest.approx(14 * peak, rel=2e-3)
+    assert results["vout_op_v"] == pytest.approx((0.4 * 900 * 1.2 - 1e-3) / (0.4 * 901), abs=1e-5)
+    assert results["op_drift_mv"] == pytest.approx(0, abs=1e-3)

@@ -1,10 +1,9 @@
-import shutil
 import subprocess
 
 import numpy
 import pytest
 
-from conftest import CASES, assert_failure, run_measure, write_table
+from conftest import CASES, assert_failure, run_deck, run_measure, write_table
 
 FREQUENCY = numpy.logspace(0, 8, 161)
 
@@ -189,17 +188,7 @@ def test_real_columns_fail(tmp_path):
 
 
 def test_ngspice_two_pole_deck(tmp_path, measure):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    shutil.copy(CASES / "tian_two_pole.sp", tmp_path)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    completed = subprocess.run(
-        ["timeout", "120", ngspice, "-b", "tian_two_pole.sp"],
-        cwd=tmp_path,
-        capture_output=True,
-        text=True,
-    )
-    assert completed.returncode == 0, completed.stdout + completed.stderr
+    run_deck("tian_two_pole.sp", tmp_path)
     results = measure(tmp_path, "stability")
 
     # closed form of the deck: two stages, divider loaded by the input resistance

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from conftest import assert_failure, run_measure, write_table
+from conftest import RampResponse, assert_failure, follower_loop, run_deck, run_measure, write_table
 
 CASE_NAMES = ("main", "light_esr_low", "light_esr_high", "late_vref", "vin_ramp")
 ALL_CASES = ",".join(f"{case}=300e-6" for case in CASE_NAMES)
@@ -222,3 +222,41 @@ def test_bad_case_list_fails(tmp_path, cases, message):
     time = grid(300)
     write_case(tmp_path, "main", time, rc_rise(time), inrush(time, 0.03))
     assert_failure(run_measure(tmp_path, "startup", "--cases", cases), message)
+
+
+def test_ngspice_rc_charge_deck(tmp_path, measure):
+    run_deck("startup_rc_charge.sp", tmp_path)
+    results = measure(tmp_path, "startup", "--cases", "main=300e-6")
+
+    # after a 2 us ramp from 12 us, vout = 1.2 (1 - lag exp(-t / tau)), t from the ramp's start;
+    # en crosses 0.75 V at 10.5 us
+    tau, ramp = 100 * 0.2e-6, 2e-6
+    lag = tau / ramp * (numpy.exp(ramp / tau) - 1)
+    assert results["settle_us"] == pytest.approx(12 - 10.5 + 1e6 * tau * numpy.log(lag / 0.02), abs=0.01)
+    assert results["iin_peak_ma"] == pytest.approx(1.2e3 * 0.2e-6 / ramp * (1 - numpy.exp(-ramp / tau)), rel=1e-3)
+    assert results["vout_final_v"] == pytest.approx(1.2, abs=1e-5)
+    assert results["vout_peak_v"] == pytest.approx(1.2, abs=1e-5)
+
+
+def test_ngspice_two_pole_deck(tmp_path, measure):
+    run_deck("startup_two_pole.sp", tmp_path)
+    results = measure(tmp_path, "startup", "--cases", "main=300e-6")
+
+    # the reference ramps to 1.2 V over 2 us from 12 us; vout peaks above the band and every later extreme is inside
+    gain = 0.4 * 0.25e-3 * 1e6
+    vout = RampResponse([1.2 * gain], follower_loop(0.25e-3, 1e6, 1e-9, 0.4, 1e-6), 2e-6)
+    extremes = vout.extremes(8)
+    assert vout(extremes[0]) > 1.224
+    assert numpy.all(numpy.abs(vout(extremes[1:]) - 1.2) < 0.024)
+
+    # vout falls monotonically from the peak to the next extreme, through 1.224 V
+    early, late = extremes[0], extremes[1]
+    for _ in range(60):
+        middle = (early + late) / 2
+        if vout(middle) > 1.224:
+            early = middle
+        else:
+            late = middle
+    assert results["settle_us"] == pytest.approx(1e6 * (12e-6 + early - 10.5e-6), abs=0.01)
+    assert results["vout_peak_v"] == pytest.approx(vout(extremes[0]), abs=0.5e-3)
+    assert results["vout_final_v"] == pytest.approx(vout.level, abs=1e-5)

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from conftest import assert_failure, run_measure, write_table
+from conftest import assert_failure, run_deck, run_measure, write_table
 
 UP = 50e-6
 DOWN = 350e-6
@@ -130,3 +130,18 @@ def test_garbled_line_fails(tmp_path):
     lines[200] = lines[200].replace(lines[200].split()[1], "nan", 1)
     path.write_text("\n".join(lines) + "\n")
     assert_failure(run_measure(tmp_path, "tracking", *EDGES), "NaN")
+
+
+def test_ngspice_first_order_deck(tmp_path, measure):
+    run_deck("tracking_first_order.sp", tmp_path)
+    results = measure(tmp_path, "tracking", *EDGES)
+
+    # Cf passes its share of the pass gate's step at once, Rb brings in the rest of the chain's with tau
+    tau, share, ramp = 4e6 * (6e-12 + 1e-12), 6 / 7, 1e-6
+    for name, chain, pass_gate in (("up", 0.43, 0.40), ("down", 0.30, 0.25)):
+        lag = (1 - share * pass_gate / chain) * tau / ramp * (math.exp(ramp / tau) - 1)
+        for delay in (5, 50):
+            fraction = 1 - lag * math.exp(-delay * 1e-6 / tau)
+            assert results[f"track_{name}_{delay}us"] == pytest.approx(fraction, abs=1e-4)
+    assert results["track_worst"] == results["track_down_5us"]
+    assert results["tau_us"] == pytest.approx(1e6 * tau, rel=1e-3)

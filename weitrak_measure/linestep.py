@@ -37,7 +37,10 @@ def measure(path, up, down, stop):
         if numpy.count_nonzero(late) < 2:
             raise MeasureError(f"{path}: fewer than 2 samples after the {name} edge")
         deviation = max(deviation, numpy.abs(vout[interval] - vout_settled).max())
-        zero_error = max(zero_error, numpy.abs(vsg[late] - vsg_settled).max())
+        # read the error at edge + ZERO_DELAY itself, since the next sample can lie a whole step later
+        # and a decaying error is largest there
+        opening = numpy.interp(edge + ZERO_DELAY, time, vsg)
+        zero_error = max(zero_error, abs(opening - vsg_settled), numpy.abs(vsg[late] - vsg_settled).max())
 
     held = time < up
     return {
