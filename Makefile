@@ -12,7 +12,7 @@ export PDK = ihp-sg13g2
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists gds typical test rules crossings clean
+.PHONY: all netlists gds typical test rules crossings datasheet clean
 
 all: netlists typical
 
@@ -69,6 +69,19 @@ crossings: netlists
 	done
 	@grep -h "^row " build/crossings/*.log | tee build/crossings/rows.txt
 	@! grep -q -E "missed|not measured" build/crossings/rows.txt
+
+# plots and figure table from the signoff run in build/signoff/weitrak and a new PSRR sweep
+# the script draws what it can, then fails while an input such as the model's zero table is missing
+DATASHEET_RUN ?=
+datasheet: netlists gds
+	@test -s build/signoff/weitrak/spec/values.csv \
+		|| { echo "no signoff run in build/signoff/weitrak: run make test first"; exit 1; }
+	@mkdir -p build/datasheet
+	signoff sim signoff/weitrak.toml psrr --corner typical,slow_cold,fast_hot --samples 0 -j 2 \
+		--out build/datasheet/psrr > build/datasheet/psrr.log 2>&1 || { cat build/datasheet/psrr.log; exit 1; }
+	$(PYTHON_EXE) doc/plot_layout.py weitrak_amplifier doc/weitrak_amplifier_layout.png
+	$(PYTHON_EXE) doc/plot_layout.py weitrak_zero doc/weitrak_zero_layout.png
+	$(PYTHON) doc/plot_datasheet.py $(if $(DATASHEET_RUN),--run "$(DATASHEET_RUN)")
 
 clean:
 	rm -rf build

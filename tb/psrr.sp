@@ -45,5 +45,8 @@ meas ac psrr_100k_db find rejection at=100k
 echo "psrr_10k_db = $&psrr_10k_db"
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "psrr_100k_db = $&psrr_100k_db"
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rejection
 .endc
 .end

@@ -1,0 +1,219 @@
+Weitrak datasheet
+=================
+
+Weitrak is a low-dropout linear regulator hard macro for the IHP SG13G2 process. It delivers 1.2 V at 0.1 to 20 mA from a 1.5 to 3.6 V supply into an off-chip 1 uF capacitor. A symmetrical current-mirror OTA drives an hv PMOS pass device, and the loop is compensated by a tracking zero whose MOS resistor follows the load current through a small capacitor from the pass gate. EN low cuts every current path. EN high starts the bias, waits until VIN and the 0.5 V reference are valid, and brings VOUT up along a soft-start ramp with bounded inrush and no overshoot.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VIN
+     - supply
+     - 1.5 to 3.6 V, feeds the pass device and every block
+   * - VOUT
+     - output
+     - 1.2 V to the load and the off-chip capacitor
+   * - GND
+     - supply
+     - ground
+   * - EN
+     - input
+     - high runs the regulator, low shuts it down
+   * - VREF
+     - input
+     - 0.5 V reference, taken by transistor gates only
+
+The top cell is the hand-written subcircuit in spice/weitrak.spice (``.subckt weitrak VIN VOUT GND EN VREF``). Its xschem symbol, cells/weitrak.sym, places the macro in a schematic once the project's cells folder is on xschem's library path (XSCHEM_USER_LIBRARY_PATH, which the kit's xschemrc appends). An instance netlists as
+
+.. code-block:: text
+
+   x1 VIN VOUT GND EN VREF weitrak
+
+and the netlist gains an ``.include`` of spice/weitrak.spice, whose pin order the symbol follows. That file holds only the top level, so a simulation must also include the seven leaf cells, for example the schematic netlists that ``make netlists`` writes to build/netlist. The benches receive them from signoff, with the extraction in place of the drawn cells.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - VIN
+     - 1.5
+     - 3.3
+     - 3.6
+     - V
+   * - Load current
+     - 0.1
+     -
+     - 20
+     - mA
+   * - Output capacitor, off chip
+     -
+     - 1
+     -
+     - uF
+   * - Output capacitor ESR
+     - 0.1
+     -
+     - 1
+     - ohm
+   * - Temperature
+     - -40
+     - 25
+     - 85
+     - C
+   * - EN high
+     - 1.1
+     -
+     - VIN
+     - V
+   * - EN low
+     -
+     -
+     - 0.4
+     - V
+   * - VREF
+     -
+     - 0.5
+     -
+     - V
+   * - VREF source impedance
+     -
+     - 10
+     -
+     - kohm
+
+The EN levels hold at any VIN in the range. The benches drive EN through 1 kohm, VREF through 10 kohm and VIN through 0.05 ohm, with 1 us edges where they step.
+
+Characteristics
+---------------
+
+The tables below give every row of the sign-off with the least and greatest value over its corners, its load, supply, ESR and temperature points and its mismatch samples. The typical column holds the value at the typical corner, or the range there where the row has several points. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss with slow resistors and capacitors, -40 C, 1.5 V) and fast_hot (ff with fast resistors and capacitors, 85 C, 3.6 V), and a row that names its own VIN, temperature or load points runs every one of them at each corner.
+
+The source column names the netlist that the row's bench simulated. weitrak_amplifier and weitrak_zero are simulated from their extracted layout (capacitance only) in every bench that contains them, and the other five cells from their schematics with junction areas and estimated wire loads. signoff's own table and values.csv label every row as schematic, so the source is read from the cells that each run deck instantiates and the netlists that its run folder received.
+
+The row model_agreement (behavioural model against the transistors' load-step undershoot, at most 15 %) has no value yet, because the model bench is not built. It stands in signoff/pending.
+
+.. include:: datasheet_figures.rst
+
+Plots
+-----
+
+The plots are drawn by doc/plot_datasheet.py from the data files that the benches write into the signoff run folders, and each names its run under the axes. ``make datasheet`` redraws them, together with the tables above, after ``make test`` has left a signoff run in build/signoff/weitrak. It also reruns the PSRR bench at the three corners (signoff sim psrr, into build/datasheet/psrr) for the curves of supply rejection. DATASHEET_RUN sets the words that name the signoff run. The committed pictures and tables come from the signoff run of the clean-clone CI run on commit 0a2ead1 and from a signoff sim psrr run on the same circuits.
+
+Load step
+~~~~~~~~~
+
+.. figure:: weitrak_loadstep.png
+
+   Load step from 1 to 20 mA at 20 us and back at 150 us, 1 us edges, VIN 1.5 V, ESR 0.1 ohm (signoff run, loadstep bench).
+
+This case gives the largest undershoot and overshoot of the load_undershoot and load_overshoot rows, both at slow_cold.
+
+Line step
+~~~~~~~~~
+
+.. figure:: weitrak_linestep.png
+
+   VIN from 1.5 to 3.6 V at 50 us and back at 350 us, 1 us edges, 20 mA resistive load, ESR 1 ohm (signoff run, linestep bench).
+
+Start-up
+~~~~~~~~
+
+.. figure:: weitrak_startup.png
+
+   EN rising at 10 us, 20 mA resistive load, ESR 0.1 ohm, each corner at its own VIN (signoff run, startup bench, main case).
+
+The input current contains the load current, which grows with VOUT because the load is resistive, and the charge of the output capacitor along the soft-start ramp. At slow_cold the ramp starts later and rises more slowly, and this case gives the worst figure of the startup_time row.
+
+Loop gain
+~~~~~~~~~
+
+.. figure:: weitrak_loop_gain.png
+
+   Loop gain from the Tian loop break in the feedback wire, typical corner, ESR 0.1 ohm, at 0.1, 1 and 20 mA (signoff run, stability bench).
+
+The phase margins and crossover frequencies in the legend are computed from the same data by weitrak_measure, the code that measures the phase_margin row. The phase of T is drawn as it leaves 0 deg at low frequency, so the margin is its distance above -180 deg at the crossover.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+.. figure:: weitrak_psrr.png
+
+   Rejection from VIN to VOUT at 10 mA, ESR 0.1 ohm, each corner at its own VIN (signoff sim psrr at typical, slow_cold and fast_hot). The cross marks the stretch limit of the psrr_10k row.
+
+Tracking-zero resistance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The resistance of the tracking zero against load is drawn from the table that the model bench writes at each corner (zero_load.csv, with the columns load_a, rz_ohm and zero_vsg_v). The model bench is not built yet, so this plot is missing and ``make datasheet`` ends with an error after drawing the others.
+
+Layout
+------
+
+weitrak_amplifier and weitrak_zero are drawn by script from the kit's PCells. The other five cells are schematics. The figures below come from each drawn cell's own configuration in the clean-clone CI run on 0a2ead1, which passed DRC with the latch-up rules, LVS and extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Extracted wiring capacitance
+   * - weitrak_amplifier
+     - 8509 um2
+     - 487 fF
+   * - weitrak_zero
+     - 95,414 um2
+     - 1413 fF
+
+.. figure:: weitrak_amplifier_layout.png
+   :width: 450px
+
+   weitrak_amplifier, drawn from build/gds by doc/plot_layout.py.
+
+.. figure:: weitrak_zero_layout.png
+   :width: 450px
+
+   weitrak_zero, drawn from build/gds by doc/plot_layout.py.
+
+Logic
+-----
+
+The specification asks for no clocked logic. The only logic in the macro is the wake-up gating. It must work from VIN before VOUT exists and up to 3.6 V, where the kit's 1.2 V standard cells cannot, so it is built of static hv transistors inside weitrak_enable. run is a four-input NAND of the signals below followed by a driver, and run_b is its complement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - Asserted when
+   * - en_on
+     - EN detector, weitrak_enable
+     - EN is above the detector's trip (en_off is its complement)
+   * - ready
+     - weitrak_bias
+     - the bias core current has settled near its final value
+   * - vin_ok
+     - VIN-valid comparator, weitrak_enable
+     - VIN is above the VIN-valid threshold
+   * - vref_ok
+     - VREF-valid detector, weitrak_enable
+     - VREF is above the VREF-valid threshold
+
+While run is low, the pull-up in weitrak_pass holds the pass gate at VIN and the soft-start ramp follows the output, so a late reference or a restart begins the ramp from the level VOUT has. The thresholds are the enable_trip, supply_valid, reference_valid and ready_threshold rows above.
+
+The planted fault tests/faults/run_without_vin_valid.patch feeds en_on to the two gate inputs that take vin_ok, so run no longer waits for VIN-valid. ``signoff run`` applies it and reruns the row run_below_valid_supply, which must then fail. In the clean-clone CI run on 0a2ead1 it did, with run reaching 100 % of VIN at VIN 1.25 V (fast_hot, -40 C).
+
+Behavioural model
+-----------------
+
+The behavioural model is described with the model bench.

@@ -130,6 +130,7 @@ make          # netlists, then every bench at the typical corner, printing its f
 make gds      # the drawn cells' GDS from their KLayout scripts
 make rules    # LU.b and wide-metal spacings on the drawn cells
 make crossings  # each block's shortest bench at the crossing corners, outside CI
+make datasheet  # datasheet plots and figure table from the signoff run that make test leaves
 make test     # pytest on the measurement code, then signoff run on every configuration
 ```
 
@@ -137,10 +138,11 @@ make test     # pytest on the measurement code, then signoff run on every config
 
 The flow needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the build machine. `signoff` judges every row against signoff/weitrak.limits.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The measurement code in weitrak_measure/ (phase margin from the Tian loop break, undershoot, overshoot, settling, peak current and peak voltage) needs only numpy, so scipy is not installed.
+The measurement code in weitrak_measure/ (phase margin from the Tian loop break, undershoot, overshoot, settling, peak current and peak voltage) needs only numpy, so scipy is not installed. The datasheet plots are drawn with matplotlib.
 
 ## Documents
 
+- doc/datasheet.rst, the datasheet: pins, operating conditions, every figure with the netlist it comes from, plots and layouts.
 - doc/design_review.rst, the findings of the plan's reviews and what covers each.
 - doc/failures.rst, each design failure met so far, with its cause and fix.
 - doc/crossings.rst, the runs at the corners that the three signoff corners leave out.
