@@ -102,7 +102,7 @@ The tables below give every row of the sign-off with the least and greatest valu
 
 The source column names the netlist that the row's bench simulated. weitrak_amplifier and weitrak_zero are simulated from their extracted layout (capacitance only) in every bench that contains them, and the other five cells from their schematics with junction areas and estimated wire loads. signoff's own table and values.csv label every row as schematic, so the source is read from the cells that each run deck instantiates and the netlists that its run folder received.
 
-The row model_agreement (behavioural model against the transistors' load-step undershoot, at most 15 %) has no value yet, because the model bench is not built. It stands in signoff/pending.
+The row model_agreement compares the behavioural model with the transistors (see Behavioural model below), and its source is both.
 
 .. include:: datasheet_figures.rst
 
@@ -155,7 +155,11 @@ Supply rejection
 Tracking-zero resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The resistance of the tracking zero against load is drawn from the table that the model bench writes at each corner (zero_load.csv, with the columns load_a, rz_ohm and zero_vsg_v). The model bench is not built yet, so this plot is missing and ``make datasheet`` ends with an error after drawing the others.
+.. figure:: weitrak_zero_load.png
+
+   Rz of the tracking zero at 0.1, 0.3, 1, 3, 10 and 20 mA, each corner at its own VIN, from the small-signal admittance of the zero node with the pass gate held (signoff run, model bench, zero deck).
+
+Rf sets Rz at light load. Above about 1 mA Mz's conductance takes over, and Rz falls about as the square root of the load.
 
 Layout
 ------
@@ -216,4 +220,46 @@ The planted fault tests/faults/run_without_vin_valid.patch feeds en_on to the tw
 Behavioural model
 -----------------
 
-The behavioural model is described with the model bench.
+model/weitrak.va is a Verilog-A model of the macro with the same pins (VIN, VOUT, GND, EN, VREF). ``make model`` compiles it with OpenVAF into build/model/weitrak.osdi. It is continuous-time and has no event functions, so it runs in ngspice's transient, operating point and small-signal analyses alike, and it is fast enough for the long line and load trains. The output capacitor and its ESR stay outside the model, as on the board.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+     - Parameters from
+   * - Divider
+     - two resistors from VOUT, ratio and total resistance
+     - amplifier deck, dc
+   * - Amplifier
+     - gm times the fb error through one pole, limited by tanh to the pull-up and pull-down currents, which vanish within a few tens of millivolts of either rail; output resistance to the gate's resting level
+     - amplifier deck, gate held at the 1 mA level through an ammeter
+   * - Pass device
+     - EKV channel with forward and reverse charge, an output conductance that falls as the channel inverts, and a drain resistance; gate charge to VIN growing with inversion, Miller capacitance to VOUT
+     - pass deck, gate sweep at 1.2 V out, headroom sweep with the gate at ground, gm, gds and the gate capacitances at 0.1, 1, 5 and 20 mA
+   * - Tracking zero
+     - Cc from the gate to the zero node, Rz to VIN as Rf in parallel with Mz, an EKV channel that leaves triode when a fast gate step drags the zero node
+     - zero deck, Rz and Cc from the zero node's admittance at six loads
+   * - Mz's gate
+     - Cf to the pass gate, the rest of its capacitance to VIN, and Rb to the level of the sensing chain, a diode fed by a copy of the pass current
+     - zero deck, Mz's gate admittance and its response to the pass gate at 10 Hz and 1 MHz, and a static sweep
+   * - EN
+     - a smooth switch at 0.75 V that turns the amplifier off and pulls the gate to VIN
+     - not fitted, the middle of the EN window
+
+The command bench ``model`` (weitrak_model, run by ``signoff run`` at every corner) simulates the block decks in tb/model with the netlists that signoff hands it, so the amplifier and the zero are their extraction. It fits the parameters, writes them to parameters.spice and parameters.csv in its run folder, and then runs the model and the transistors through the same load step from 1 to 20 mA and back with 0.1 ohm of ESR. The row model_agreement holds the difference in undershoot to 15 %. Two rows of the project hold the fitted pass device to its budget, pass_headroom and pass_gate_capacitance, and the planted fault tests/faults/pass_width_tenfold.patch (a pass device ten times too wide) must make the second fail.
+
+.. include:: datasheet_model.rst
+
+.. figure:: weitrak_model_step.png
+
+   The model bench's load step at each corner, transistors and model (signoff run, model bench).
+
+The model starts from its operating point. It does not contain the soft start, the bias and wake-up timing or the quiescent current, and its parameters hold at the VIN of the corner where they were fitted. A model card is used in ngspice as
+
+.. code-block:: text
+
+   .model weitrak_fitted weitrak gm=785.7u ...
+   nregulator vin vout 0 en vref weitrak_fitted
+
+with the line ``osdi 'build/model/weitrak.osdi'`` in the run folder's .spiceinit.

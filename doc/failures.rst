@@ -303,3 +303,13 @@ Line-step zero error read after its opening
 The line-step measurement judges Mz's source-gate error from 5 us after each VIN edge on, but it took the largest error over the samples at or after that time. The first of them can lie a whole time step later (0.2 us in the benches), and an error that decays from the edge is largest at 5 us, so the figure came out low. A test deck with a known answer showed it: a 2.1 V rise over 1 us on a gate held 0.8 V under VIN through 1 Mohm, with 18 pF to VIN and 2 pF to ground, leaves an error of 0.16771 V at 5 us, and the measurement read 0.16687 V from the sample at 55.1 us (pytest tests/test_linestep.py, deck tests/cases/linestep_first_order.sp). Fix: the error at exactly 5 us is interpolated from the samples on either side and judged with the rest. The deck then reads 0.16771 V.
 
 On the line-step bench the row's worst point at each corner, 0.1 mA and 0.1 ohm, is unchanged at 0.0972, 0.1265 and 0.0604 V at typical, slow_cold and fast_hot, because its error peaks 6 to 7 us after the rising edge. The 20 mA points read up to 1.5 % higher, for example 0.0609 V against 0.0600 V at typical and 0.1 ohm (signoff sim linestep at the three corners, each run's data read by both versions of the measurement).
+
+Model undershoot a quarter too deep
+-----------------------------------
+
+The first fitted model took Rz as a linear conductance, Rf in parallel with Mz at its small-signal value. Its undershoot at typical was 21.0 mV against the transistors' 16.8 mV, an error of 24.8 % against at most 15 % (scratch run of python3 -m weitrak_model bench at typical, not kept). An ac run of both, with a current injected at VOUT at 1 and 20 mA, gave output impedances within 8 % of each other from 100 Hz to 10 MHz, so the difference was large-signal. During the step the pass gate falls about 0.35 V within a microsecond, and Cc drags the zero node down with it, so Mz sees 0.35 V from source to drain and leaves triode, and Rz rises above its small-signal value while the gate swings. Fix: Mz is an EKV channel with forward and reverse charge, as the pass device is, fitted to the same six Rz points. The error fell to 3.9 %. The sensed drive of Mz was fitted as a square root of the load current at first, 57 mV off at worst, and is now a diode of the EKV form fed by a copy of the pass current, 3.4 mV off.
+
+Model operating point at 95 V
+-----------------------------
+
+At slow_cold the model's operating point settled with VOUT at 94.9 V and the gate at 133 V, where the pass channel's forward and reverse charge cancel and the amplifier's output current source pushes the gate on without limit (scratch run of the model's step deck at slow_cold, not kept). The amplifier's pull-up and pull-down now fade within a few tens of millivolts of VIN and of ground and push back beyond them, as the output devices would, every exponential in the model is guarded against overflow, and the step deck sets VOUT's starting guess to 1.2 V. The same run then gave 20.8 mV against the transistors' 21.7 mV.
