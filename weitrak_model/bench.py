@@ -54,16 +54,20 @@ def simulate(folder, deck):
                                    timeout=DECK_TIMEOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{deck}: ngspice ran past {DECK_TIMEOUT} s") from None
-    output = completed.stdout + completed.stderr
-    log.write_text(output)
-    if completed.returncode != 0:
-        raise MeasureError(f"{deck}: ngspice exited with {completed.returncode}, see {log}")
+    log.write_text(completed.stdout + completed.stderr)
+    return read_results(deck, completed.returncode, completed.stdout, completed.stderr, log)
+
+
+def read_results(deck, returncode, stdout, stderr, log):
+    output = stdout + stderr
+    if returncode != 0:
+        raise MeasureError(f"{deck}: ngspice exited with {returncode}, see {log}")
     failure = FAILURE.search(output)
     if failure:
         line = output[failure.start():].splitlines()[0]
         raise MeasureError(f"{deck}: {line.strip()} (see {log})")
     results = {}
-    for line in completed.stdout.splitlines():
+    for line in stdout.splitlines():
         match = RESULT.match(line)
         if not match:
             continue

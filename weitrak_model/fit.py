@@ -10,6 +10,17 @@ def thermal_voltage(celsius):
     return BOLTZMANN_OVER_CHARGE * (celsius + 273.15)
 
 
+def checked(values, name, positive=False):
+    """The values as a float array, refused if one is missing, or not above zero where all must be."""
+    values = numpy.asarray(values, dtype=float)
+    wrong = ~numpy.isfinite(values)
+    if positive:
+        wrong |= ~(values > 0)
+    if wrong.any():
+        raise MeasureError(f"{name}: {values[wrong][0]:.4g} among {values.size} values cannot be fitted")
+    return values
+
+
 def softplus(x):
     return numpy.logaddexp(0.0, x)
 
@@ -62,6 +73,11 @@ def fit_pass(gate_sweep, drain_sweep, points, vsd_nominal, vsg_full, thermal):
         return (numpy.exp(x[0]), x[1], x[2], x[3], numpy.exp(x[4]), numpy.exp(x[5]))
 
     point_vsg, point_gm, point_gds = (numpy.asarray(column, dtype=float) for column in points)
+    if point_vsg.size == 0:
+        raise MeasureError("pass fit: no gm and gds points")
+    checked(point_vsg, "pass fit, points")
+    checked(point_gm, "pass fit, gm", positive=True)
+    checked(point_gds, "pass fit, gds", positive=True)
     step = 1e-4
 
     def residual(x):
@@ -90,8 +106,12 @@ def fit_pass(gate_sweep, drain_sweep, points, vsd_nominal, vsg_full, thermal):
 
 def fit_gate_capacitance(vsg, capacitance, threshold, slope_factor, thermal):
     """Overlap and channel parts of C(vsg) = overlap + channel * logistic((vsg - threshold) / slope)."""
+    vsg = checked(vsg, "gate capacitance fit, vsg")
+    capacitance = checked(capacitance, "gate capacitance fit", positive=True)
+    if vsg.size < 3:
+        raise MeasureError(f"gate capacitance fit: {vsg.size} points, at least 3 needed")
     slope = 2 * slope_factor * thermal
-    share = 1 / (1 + numpy.exp(-(numpy.asarray(vsg) - threshold) / slope))
+    share = 1 / (1 + numpy.exp(-(vsg - threshold) / slope))
     matrix = numpy.column_stack([numpy.ones_like(share), share])
     (overlap, channel), *_ = numpy.linalg.lstsq(matrix, capacitance, rcond=None)
     if overlap < 0 or channel < 0:
@@ -109,8 +129,8 @@ def zero_conductance(vsg, specific_current, threshold, slope_factor, thermal):
 
 def fit_zero(vsg, resistance, slope_factor, thermal):
     """Rz = Rf in parallel with Mz in triode, Mz an EKV channel with its own specific current and threshold."""
-    vsg = numpy.asarray(vsg, dtype=float)
-    resistance = numpy.asarray(resistance, dtype=float)
+    vsg = checked(vsg, "zero fit, vsg")
+    resistance = checked(resistance, "zero fit, Rz", positive=True)
     if vsg.size < 4:
         raise MeasureError(f"zero fit: {vsg.size} load points, at least 4 needed")
 
@@ -141,7 +161,8 @@ def fit_sense(pass_vsg, current, zero_vsg, pass_threshold, slope_factor, thermal
     used = (current > 50e-6) & (current < 30e-3)
     if numpy.count_nonzero(used) < 10:
         raise MeasureError("sense fit: fewer than 10 points between 50 uA and 30 mA")
-    pass_vsg, zero_vsg = pass_vsg[used], numpy.asarray(zero_vsg)[used]
+    pass_vsg = checked(pass_vsg[used], "sense fit, pass vsg")
+    zero_vsg = checked(numpy.asarray(zero_vsg)[used], "sense fit, Mz vsg")
 
     def residual(x):
         return sense_vsg(pass_vsg, x[0], numpy.exp(x[1]), pass_threshold, slope_factor, thermal) - zero_vsg
@@ -154,7 +175,9 @@ def fit_sense(pass_vsg, current, zero_vsg, pass_threshold, slope_factor, thermal
 
 def single_pole(low, high, frequency):
     """Pole of g(f) = low / (1 + j f / pole) from its value at low frequency and at `frequency`."""
+    if not (numpy.isfinite(high) and high != 0):
+        raise MeasureError(f"amplifier output at {frequency:.3g} Hz is {high:.4g}")
     ratio = low / high
-    if ratio.imag <= 0:
+    if not ratio.imag > 0:
         raise MeasureError(f"amplifier shows no lagging phase at {frequency:.3g} Hz (ratio {ratio:.4g})")
     return frequency / ratio.imag
