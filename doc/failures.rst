@@ -303,3 +303,15 @@ Line-step zero error read after its opening
 The line-step measurement judges Mz's source-gate error from 5 us after each VIN edge on, but it took the largest error over the samples at or after that time. The first of them can lie a whole time step later (0.2 us in the benches), and an error that decays from the edge is largest at 5 us, so the figure came out low. A test deck with a known answer showed it: a 2.1 V rise over 1 us on a gate held 0.8 V under VIN through 1 Mohm, with 18 pF to VIN and 2 pF to ground, leaves an error of 0.16771 V at 5 us, and the measurement read 0.16687 V from the sample at 55.1 us (pytest tests/test_linestep.py, deck tests/cases/linestep_first_order.sp). Fix: the error at exactly 5 us is interpolated from the samples on either side and judged with the rest. The deck then reads 0.16771 V.
 
 On the line-step bench the row's worst point at each corner, 0.1 mA and 0.1 ohm, is unchanged at 0.0972, 0.1265 and 0.0604 V at typical, slow_cold and fast_hot, because its error peaks 6 to 7 us after the rising edge. The 20 mA points read up to 1.5 % higher, for example 0.0609 V against 0.0600 V at typical and 0.1 ohm (signoff sim linestep at the three corners, each run's data read by both versions of the measurement).
+
+Model fits stopped on garbled data with the wrong error
+-------------------------------------------------------
+
+The model bench reports a failed measurement as a MeasureError, which it prints as one line, but several fits stopped on garbled data with other errors. Tests on synthetic data showed it (pytest tests/test_model.py). A negative, zero or missing Rz stopped the zero fit inside scipy ("Initial guess is outside of provided bounds", "Residuals are not finite in the initial point"), and so did a missing Mz level in the sense fit and a negated or missing gm or gds point in the pass fit. The amplifier pole divided by zero when the current at 1 MHz was zero, and came out as NaN when it was missing. The gate capacitance fit returned an answer from a single point, where its two parts are not determined, and stopped with a numpy error on none. Fix: each fit refuses a missing value, and a value at or below zero where it takes a logarithm or a ratio, with a MeasureError that names the fit. The gate capacitance fit needs at least 3 points, and the pole a finite, non-zero current at the test frequency. Data with every value finite, and positive where the fit needs it, are fitted as before.
+
+Two garbled inputs are still accepted. An Rz table in reversed order is fitted with a worst error of 1006 %, and a static sense sweep in reversed order with 0.40 V, because the fits report their worst error but refuse none (the synthetic data of pytest tests/test_model.py). Both cases stay in the tests as expected failures.
+
+Model operating point with VOUT near 20 V
+-----------------------------------------
+
+A test deck with three model instances at 3.3 V and 1.5 V (tests/cases/model_closed_form.sp) settled with VOUT at 19.95 to 19.98 V on the instance loaded by 1 kohm, with the pass at lambda 0.06, both without a VOUT guess and with a guess of 1.2 V (scratch runs, not kept in the project). The pass channel's factor 1 + lambda vsd / (1 + forward / lambda_charge) turns negative once vsd falls below about -1/lambda, 17 V below VIN, and the channel then drives current into a VOUT above VIN. The same expression is in the fit's channel current, where a grid down to vsd = -20 V shows it (pytest tests/test_model.py, an expected failure). With a guess of 1.3 V the deck reached 1.3014 V, and with lambda 0.01 and no guess 1.3013 V. The model's step deck starts from the same 1.2 V guess with the fitted parameters, and whether it can settle there was not checked. The test deck runs the pass at lambda 0.01. The factor is left as it is in the model and the fit, and the state stays open.

@@ -103,6 +103,14 @@ def test_pass_current_solves_the_series_drop():
     assert numpy.all(current < fit.channel_current(1.2, vsd, *channel, THERMAL))
 
 
+@pytest.mark.xfail(strict=True, reason="the (1 + lambda vsd) factor, as in the model, turns negative below "
+                                       "vsd = -1/lambda, where the channel drives current against its own voltage")
+def test_pass_channel_is_passive():
+    vsg, vsd = numpy.meshgrid(numpy.linspace(0, VIN, 34), numpy.linspace(-20, VIN, 234))
+    current = fit.channel_current(vsg, vsd, *PASS[:5], THERMAL)
+    assert numpy.all(current * vsd >= 0)
+
+
 def test_pass_fit_recovers_its_parameters():
     gate, drain = pass_sweeps(PASS)
     parameters, errors = fit.fit_pass(gate, drain, pass_points(PASS), NOMINAL, VIN, THERMAL)
@@ -130,6 +138,7 @@ def test_pass_fit_worst_sweep_error(position):
     assert numpy.array_equal(gate_used, (gate > 5e-6) & (gate < 50e-3))
 
     parameters, errors = fit.fit_pass((vsg, gate), (vsd, drain), pass_points(PASS), NOMINAL, VIN, THERMAL)
+    assert parameters == pytest.approx(PASS, rel=1e-3)
     assert errors[0] == pytest.approx(100 * numpy.max(numpy.abs(numpy.expm1(deviation))), rel=1e-3)
     assert max(errors[1:]) < 0.01
 
@@ -456,11 +465,14 @@ def test_simulate_refuses_a_failed_measurement(tmp_path, monkeypatch):
 
 # model against closed forms
 
+# lambda kept small: at 0.06 the pass's (1 + lambda vsd) factor turns negative 17 V below VIN, and the
+# operating point of this deck settled there with VOUT near 20 V
+MODEL_PASS = (4e-4, 0.5, 1.3, 0.01, 2.0, 1.5)
 MODEL = {
-    "gm": 100e-6, "output_resistance": 1e6, "pull_up": 57e-6, "pull_down": 57e-6, "offset": 0.02,
-    "rest_vsg": 0.66, "divider_ratio": 0.4, "divider_resistance": 500e3,
-    "pass_specific_current": PASS[0], "pass_threshold": PASS[1], "pass_slope": PASS[2], "pass_lambda": PASS[3],
-    "pass_lambda_charge": PASS[4], "pass_drain_resistance": PASS[5],
+    "gm": 10e-3, "output_resistance": 10e3, "pull_up": 57e-6, "pull_down": 57e-6, "offset": 0.02,
+    "rest_vsg": 0.66, "rail_knee": 0.025, "divider_ratio": 0.4, "divider_resistance": 500e3,
+    "pass_specific_current": MODEL_PASS[0], "pass_threshold": MODEL_PASS[1], "pass_slope": MODEL_PASS[2],
+    "pass_lambda": MODEL_PASS[3], "pass_lambda_charge": MODEL_PASS[4], "pass_drain_resistance": MODEL_PASS[5],
 }
 
 
@@ -475,7 +487,7 @@ def compiled_model(tmp_path_factory):
     return target
 
 
-def test_model_divider_and_regulation_point(tmp_path, monkeypatch, compiled_model):
+def test_model_divider_regulation_and_dropout(tmp_path, monkeypatch, compiled_model):
     bench.write_parameters(tmp_path, MODEL)
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{compiled_model}'\n")
     monkeypatch.setattr(bench, "DECKS", CASES)
@@ -483,20 +495,30 @@ def test_model_divider_and_regulation_point(tmp_path, monkeypatch, compiled_mode
     results = bench.simulate(tmp_path, deck)
     off = bench.take(results, "off", 1, 1, deck)[0, 0]
     on = bench.take(results, "on", 1, 1, deck)[0, 0]
+    dropout = bench.take(results, "dropout", 1, 1, deck)[0, 0]
 
     # EN low: 1 V through 100 kohm into the divider, and the pass leaking with its gate at VIN
-    leakage = fit.pass_current(0.0, VIN - off, PASS, THERMAL)
+    leakage = fit.pass_current(0.0, VIN - off, MODEL_PASS, THERMAL)
     assert off == pytest.approx((1 / 100e3 + leakage) / (1 / 100e3 + 1 / MODEL["divider_resistance"]), abs=2e-6)
 
     # EN high: the pass carries the 1 kohm load and the divider, and the amplifier's input error holds
     # the gate away from its rest level against the output resistance
     load = on / 1e3 + on / MODEL["divider_resistance"]
-    vsg = brentq(lambda v: fit.pass_current(v, VIN - on, PASS, THERMAL) - load, 0, VIN, xtol=1e-12)
+    vsg = brentq(lambda v: fit.pass_current(v, VIN - on, MODEL_PASS, THERMAL) - load, 0, VIN, xtol=1e-12)
     drive = (MODEL["rest_vsg"] - vsg) / MODEL["output_resistance"]
     limit = MODEL["pull_up"] if drive > 0 else MODEL["pull_down"]
     error = limit / MODEL["gm"] * numpy.arctanh(drive / limit)
     assert on == pytest.approx((0.5 + MODEL["offset"] + error) / MODEL["divider_ratio"], abs=2e-6)
     assert abs(error) > 1e-4
+
+    # dropout: the full pull-down against the output resistance sets the gate, and the pass carries
+    # 60 ohm and the divider from 1.5 V
+    knee, rest, resistance = MODEL["rail_knee"], MODEL["rest_vsg"], MODEL["output_resistance"]
+    gate = brentq(lambda v: MODEL["pull_down"] * -numpy.expm1(-v / knee) - (1.5 - v - rest) / resistance,
+                  0, 1, xtol=1e-15)
+    expected = brentq(lambda v: fit.pass_current(1.5 - gate, 1.5 - v, MODEL_PASS, THERMAL)
+                      - v / 60 - v / MODEL["divider_resistance"], 0, 1.5, xtol=1e-12)
+    assert dropout == pytest.approx(expected, abs=2e-6)
 
 
 # model against the transistors
