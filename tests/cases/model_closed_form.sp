@@ -22,7 +22,6 @@ vreference_high vref_high 0 2
 rheavy vout_low 0 60
 ndropout vin_low vout_low 0 en_high vref_high weitrak_fitted
 
-
 .control
 set numdgt=12
 op
