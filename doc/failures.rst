@@ -319,9 +319,9 @@ Model fits stopped on garbled data with the wrong error
 
 The model bench reports a failed measurement as a MeasureError, which it prints as one line, but several fits stopped on garbled data with other errors. Tests on synthetic data showed it (pytest tests/test_model.py). A negative, zero or missing Rz stopped the zero fit inside scipy ("Initial guess is outside of provided bounds", "Residuals are not finite in the initial point"), and so did a missing Mz level in the sense fit and a negated or missing gm or gds point in the pass fit. The amplifier pole divided by zero when the current at 1 MHz was zero, and came out as NaN when it was missing. The gate capacitance fit returned an answer from a single point, where its two parts are not determined, and stopped with a numpy error on none. Fix: each fit refuses a missing value, and a value at or below zero where it takes a logarithm or a ratio, with a MeasureError that names the fit. The gate capacitance fit needs at least 3 points, and the pole a finite, non-zero current at the test frequency. Data with every value finite, and positive where the fit needs it, are fitted as before, and the model bench runs through with its rows met at the three corners (signoff sim model at typical, slow_cold and fast_hot).
 
-Two garbled inputs are still accepted. An Rz table in reversed order is fitted with a worst error of 1006 %, and a static sense sweep in reversed order with 0.40 V, because the fits report their worst error but refuse none (the synthetic data of pytest tests/test_model.py). Both cases stay in the tests as expected failures.
+Two garbled inputs were still accepted at first. An Rz table in reversed order was fitted with a worst error of 1006 %, and a static sense sweep in reversed order with 0.40 V, because the fits reported their worst error but refused none (the synthetic data of pytest tests/test_model.py). Each fit now stops the bench where its worst error passes a bound: 25 % for the pass current and gm, 60 % for the pass gds, 20 % for the gate capacitance and for Rz, and 30 mV for Mz's sensed drive. The largest errors met on the design are 10.8 % (pass current), 37.5 % (gds) and 4.3 mV (sense), all at slow_cold, where 20 mA at 0.3 V across the pass is close to triode (signoff sim model at the three corners).
 
 Model operating point with VOUT near 20 V
 -----------------------------------------
 
-A test deck with three model instances at 3.3 V and 1.5 V (tests/cases/model_closed_form.sp) settled with VOUT at 19.95 to 19.98 V on the instance loaded by 1 kohm, with the pass at lambda 0.06, both without a VOUT guess and with a guess of 1.2 V (scratch runs, not kept in the project). The pass channel's factor 1 + lambda vsd / (1 + forward / lambda_charge) turns negative once vsd falls below about -1/lambda, 17 V below VIN, and the channel then drives current into a VOUT above VIN. The same expression is in the fit's channel current, where a grid down to vsd = -20 V shows it (pytest tests/test_model.py, an expected failure). With a guess of 1.3 V the deck reached 1.3014 V, and with lambda 0.01 and no guess 1.3013 V. The fitted lambda is 0.10 to 0.16 per volt (signoff sim model at the three corners), which moves the turn to 6 to 10 V below VIN. The model's step deck starts from the same 1.2 V guess with the fitted parameters, and whether it can settle there was not checked. The test deck runs the pass at lambda 0.01. The factor is left as it is in the model and the fit, and the state stays open.
+A test deck with three model instances at 3.3 V and 1.5 V (tests/cases/model_closed_form.sp) settled with VOUT at 19.95 to 19.98 V on the instance loaded by 1 kohm, with the pass at lambda 0.06, both without a VOUT guess and with a guess of 1.2 V (scratch runs, not kept in the project). The pass channel's factor 1 + lambda vsd / (1 + forward / lambda_charge) turns negative once vsd falls below about -1/lambda, 17 V below VIN, and the channel then drives current into a VOUT above VIN. The same expression is in the fit's channel current, where a grid down to vsd = -20 V shows it (pytest tests/test_model.py, an expected failure). With a guess of 1.3 V the deck reached 1.3014 V, and with lambda 0.01 and no guess 1.3013 V. The fitted lambda is 0.10 to 0.16 per volt (signoff sim model at the three corners), which moves the turn to 6 to 10 V below VIN. Fix: the factor takes |vsd| rounded over 10 mV, in the model and in the fit alike, so the channel carries current only from the higher of VIN and VOUT to the lower. The test deck runs at lambda 0.12 and settles at its closed form, and a grid down to vsd = -20 V finds no current against the channel's voltage (pytest tests/test_model.py).

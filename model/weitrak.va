@@ -105,8 +105,9 @@ module weitrak(VIN, VOUT, GND, EN, VREF);
         vsd = V(VIN, drain);
         forward = softplus((vsg - pass_threshold) / slope);
         reverse = softplus((vsg - pass_threshold - pass_slope * vsd) / slope);
+        // |vsd| rounded over 10 mV, so the channel stays passive with VOUT above VIN
         pass_current = pass_specific_current * (forward * forward - reverse * reverse)
-            * (1 + pass_lambda * vsd / (1 + forward / pass_lambda_charge));
+            * (1 + pass_lambda * (sqrt(vsd * vsd + 1e-4) - 0.01) / (1 + forward / pass_lambda_charge));
         I(VIN, drain) <+ pass_current;
         I(drain, VOUT) <+ V(drain, VOUT) / pass_drain_resistance;
 

@@ -103,8 +103,6 @@ def test_pass_current_solves_the_series_drop():
     assert numpy.all(current < fit.channel_current(1.2, vsd, *channel, THERMAL))
 
 
-@pytest.mark.xfail(strict=True, reason="the (1 + lambda vsd) factor, as in the model, turns negative below "
-                                       "vsd = -1/lambda, where the channel drives current against its own voltage")
 def test_pass_channel_is_passive():
     vsg, vsd = numpy.meshgrid(numpy.linspace(0, VIN, 34), numpy.linspace(-20, VIN, 234))
     current = fit.channel_current(vsg, vsd, *PASS[:5], THERMAL)
@@ -259,8 +257,6 @@ def test_zero_fit_refuses_a_garbled_resistance(value):
         fit.fit_zero(ZERO_VSG, resistance, PASS[2], THERMAL)
 
 
-@pytest.mark.xfail(strict=True, reason="the zero fit reports its worst error but refuses none, "
-                                       "so an Rz table in reversed order is fitted")
 def test_zero_fit_refuses_a_reversed_table():
     resistance = zero_resistance(ZERO_VSG, *ZERO)
     with pytest.raises(MeasureError):
@@ -314,8 +310,6 @@ def test_sense_fit_refuses_a_missing_value():
         fit.fit_sense(pass_vsg, current, zero_vsg, PASS[1], PASS[2], THERMAL)
 
 
-@pytest.mark.xfail(strict=True, reason="the sense fit reports its worst error but refuses none, "
-                                       "so a sweep in reversed order is fitted")
 def test_sense_fit_refuses_a_reversed_sweep():
     pass_vsg, current, zero_vsg = sense_sweep()
     with pytest.raises(MeasureError):
@@ -465,9 +459,8 @@ def test_simulate_refuses_a_failed_measurement(tmp_path, monkeypatch):
 
 # model against closed forms
 
-# lambda kept small: at 0.06 the pass's (1 + lambda vsd) factor turns negative 17 V below VIN, and the
-# operating point of this deck settled there with VOUT near 20 V
-MODEL_PASS = (4e-4, 0.5, 1.3, 0.01, 2.0, 1.5)
+# lambda as fitted at the corners, where an unrounded (1 + lambda vsd) once let VOUT settle near 20 V
+MODEL_PASS = (4e-4, 0.5, 1.3, 0.12, 2.0, 1.5)
 MODEL = {
     "gm": 10e-3, "output_resistance": 10e3, "pull_up": 57e-6, "pull_down": 57e-6, "offset": 0.02,
     "rest_vsg": 0.66, "rail_knee": 0.025, "divider_ratio": 0.4, "divider_resistance": 500e3,

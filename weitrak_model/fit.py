@@ -4,6 +4,20 @@ from scipy.optimize import least_squares
 from weitrak_measure import MeasureError
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+ROUNDING = 0.01
+
+# worst errors beyond which a fit does not describe its data, and the model bench stops
+PASS_CURRENT_LIMIT_PCT = 25
+PASS_GM_LIMIT_PCT = 25
+PASS_GDS_LIMIT_PCT = 60
+CAPACITANCE_LIMIT_PCT = 20
+ZERO_LIMIT_PCT = 20
+SENSE_LIMIT_V = 0.03
+
+
+def refuse_beyond(name, worst, limit, unit):
+    if not worst <= limit:
+        raise MeasureError(f"{name} fit is {worst:.4g} {unit} off its data at worst, beyond {limit:g} {unit}")
 
 
 def thermal_voltage(celsius):
@@ -33,7 +47,13 @@ def channel_current(vsg, vsd, specific_current, threshold, slope_factor, lambda_
     slope = 2 * slope_factor * thermal
     forward = softplus((vsg - threshold) / slope)
     reverse = softplus((vsg - threshold - slope_factor * vsd) / slope)
-    return specific_current * (forward**2 - reverse**2) * (1 + lambda_ * vsd / (1 + forward / lambda_charge))
+    modulation = 1 + lambda_ * smooth_magnitude(vsd) / (1 + forward / lambda_charge)
+    return specific_current * (forward**2 - reverse**2) * modulation
+
+
+def smooth_magnitude(value):
+    """|value| rounded over 10 mV, so that the channel stays passive with either terminal as its source."""
+    return numpy.sqrt(numpy.square(value) + ROUNDING**2) - ROUNDING
 
 
 def pass_current(vsg, vsd, parameters, thermal):
@@ -101,6 +121,9 @@ def fit_pass(gate_sweep, drain_sweep, points, vsd_nominal, vsg_full, thermal):
     sweeps = vsg.size + vsd.size
     count = point_vsg.size
     worst = (error[:sweeps].max(), error[sweeps:sweeps + count].max(), error[sweeps + count:].max())
+    refuse_beyond("pass current", worst[0], PASS_CURRENT_LIMIT_PCT, "%")
+    refuse_beyond("pass gm", worst[1], PASS_GM_LIMIT_PCT, "%")
+    refuse_beyond("pass gds", worst[2], PASS_GDS_LIMIT_PCT, "%")
     return unpack(solution.x), worst
 
 
@@ -117,6 +140,7 @@ def fit_gate_capacitance(vsg, capacitance, threshold, slope_factor, thermal):
     if overlap < 0 or channel < 0:
         raise MeasureError(f"gate capacitance fit gave a negative part ({overlap:.3g} F, {channel:.3g} F)")
     worst = 100 * numpy.max(numpy.abs(matrix @ [overlap, channel] / capacitance - 1))
+    refuse_beyond("gate capacitance", worst, CAPACITANCE_LIMIT_PCT, "%")
     return overlap, channel, worst
 
 
@@ -144,7 +168,9 @@ def fit_zero(vsg, resistance, slope_factor, thermal):
     if not solution.success:
         raise MeasureError(f"zero fit did not converge: {solution.message}")
     fixed, specific_current, threshold = numpy.exp(solution.x[0]), numpy.exp(solution.x[1]), solution.x[2]
-    return (fixed, specific_current, threshold), 100 * numpy.max(numpy.abs(numpy.expm1(solution.fun)))
+    worst = 100 * numpy.max(numpy.abs(numpy.expm1(solution.fun)))
+    refuse_beyond("zero", worst, ZERO_LIMIT_PCT, "%")
+    return (fixed, specific_current, threshold), worst
 
 
 def sense_vsg(pass_vsg, offset, ratio, pass_threshold, slope_factor, thermal):
@@ -170,7 +196,9 @@ def fit_sense(pass_vsg, current, zero_vsg, pass_threshold, slope_factor, thermal
     solution = least_squares(residual, numpy.array([0.3, 0.0]), x_scale="jac")
     if not solution.success:
         raise MeasureError(f"sense fit did not converge: {solution.message}")
-    return solution.x[0], numpy.exp(solution.x[1]), numpy.max(numpy.abs(solution.fun))
+    worst = numpy.max(numpy.abs(solution.fun))
+    refuse_beyond("sense", worst, SENSE_LIMIT_V, "V")
+    return solution.x[0], numpy.exp(solution.x[1]), worst
 
 
 def single_pole(low, high, frequency):

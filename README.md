@@ -119,6 +119,10 @@ The pictures are made from the GDS by doc/plot_layout.py. Each cell has its own 
 | LU.b and wide-metal spacings, own script | clean | clean | make rules in the same run |
 | Cell row | drawn_gm, 521.3 uS at slow_cold | drawn_tracking, 0.934 at fast_hot | the same run |
 
+## Behavioural model
+
+model/weitrak.va is a continuous-time Verilog-A model of the macro with its five pins. It carries the output pole (the pass device's transconductance and output conductance against the load), the tracking zero (Rz against load, with the fast path through Cf and the slow sensed path through Rb), the amplifier's transconductance, output resistance, pole and slew currents, and the pass device's dropout. The command bench `model` (weitrak_model/, decks in tb/model/) fits its parameters at each corner from block decks that signoff's netlists feed, the drawn cells as their extraction, and then runs the model and the transistors through the same 1 to 20 mA step. doc/datasheet.rst gives its equations, its fitted figures and the step of both.
+
 ## Tracking zero
 
 Cf (6 pF) carries the pass gate's step to Mz at once, and Rb (1.4 Mohm of rhigh and 3.2 Mohm of rppd) brings the sensed level in with a time constant of 22 to 39 us, so the zero follows the output pole within a few microseconds of a load step without waiting for the main loop. The chain has no standing current. The rows zero_tracking, zero_tau, line_deviation and line_zero_reference above hold it.
@@ -128,6 +132,7 @@ Cf (6 pF) carries the pass gate's step to Mz at once, and Rb (1.4 Mohm of rhigh 
 ```
 make          # netlists, then every bench at the typical corner, printing its figures
 make gds      # the drawn cells' GDS from their KLayout scripts
+make model    # the behavioural model, model/weitrak.va, compiled by OpenVAF
 make rules    # LU.b and wide-metal spacings on the drawn cells
 make crossings  # each block's shortest bench at the crossing corners, outside CI
 make datasheet  # datasheet plots and figure table from the signoff run that make test leaves
@@ -138,7 +143,7 @@ make test     # pytest on the measurement code, then signoff run on every config
 
 The flow needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the build machine. `signoff` judges every row against signoff/weitrak.limits.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The measurement code in weitrak_measure/ (phase margin from the Tian loop break, undershoot, overshoot, settling, peak current and peak voltage) needs only numpy, so scipy is not installed. The datasheet plots are drawn with matplotlib.
+The measurement code in weitrak_measure/ (phase margin from the Tian loop break, undershoot, overshoot, settling, peak current and peak voltage) needs only numpy. The model bench in weitrak_model/ fits the behavioural model's parameters with scipy, and the datasheet plots are drawn with matplotlib. OpenVAF compiles the model.
 
 ## Documents
 
