@@ -12,7 +12,7 @@ export PDK = ihp-sg13g2
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists gds model typical test rules crossings datasheet clean
+.PHONY: all netlists gds model typical test rules crossings trains datasheet clean
 
 all: netlists model typical
 
@@ -76,6 +76,15 @@ crossings: netlists
 	done
 	@grep -h "^row " build/crossings/*.log | tee build/crossings/rows.txt
 	@! grep -q -E "missed|not measured" build/crossings/rows.txt
+
+# the model fitted at the three corners, then its long line and load trains, outside CI;
+# the target fails on a missed row, a step left unsettled or ringing that does not die out
+trains: netlists gds model
+	@rm -rf build/trains && mkdir -p build/trains
+	signoff sim signoff/weitrak.toml model --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
+		--out build/trains/fit > build/trains/fit.log 2>&1 || { cat build/trains/fit.log; exit 1; }
+	@$(PYTHON) -m weitrak_model trains build/trains/fit/spec/model build/trains > build/trains/trains.log 2>&1; \
+		status=$$?; cat build/trains/trains.log; exit $$status
 
 # plots and figure table from the signoff run in build/signoff/weitrak and a new PSRR sweep
 # the script draws what it can, then fails while an input such as the model's zero table is missing

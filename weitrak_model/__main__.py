@@ -4,7 +4,7 @@ import sys
 
 from weitrak_measure import MeasureError
 
-from . import bench
+from . import bench, trains
 
 
 def main(arguments=None):
@@ -12,7 +12,10 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("bench", help="characterise the blocks, fit the model and compare a load step "
                                       "(the command bench model, run by signoff)")
+    trains.add_parser(commands)
     arguments = parser.parse_args(arguments)
+    if arguments.command == "trains":
+        return trains.run(arguments)
     try:
         figures = bench.run()
         for name, value in figures.items():
