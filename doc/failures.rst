@@ -303,3 +303,18 @@ Line-step zero error read after its opening
 The line-step measurement judges Mz's source-gate error from 5 us after each VIN edge on, but it took the largest error over the samples at or after that time. The first of them can lie a whole time step later (0.2 us in the benches), and an error that decays from the edge is largest at 5 us, so the figure came out low. A test deck with a known answer showed it: a 2.1 V rise over 1 us on a gate held 0.8 V under VIN through 1 Mohm, with 18 pF to VIN and 2 pF to ground, leaves an error of 0.16771 V at 5 us, and the measurement read 0.16687 V from the sample at 55.1 us (pytest tests/test_linestep.py, deck tests/cases/linestep_first_order.sp). Fix: the error at exactly 5 us is interpolated from the samples on either side and judged with the rest. The deck then reads 0.16771 V.
 
 On the line-step bench the row's worst point at each corner, 0.1 mA and 0.1 ohm, is unchanged at 0.0972, 0.1265 and 0.0604 V at typical, slow_cold and fast_hot, because its error peaks 6 to 7 us after the rising edge. The 20 mA points read up to 1.5 % higher, for example 0.0609 V against 0.0600 V at typical and 0.1 ohm (signoff sim linestep at the three corners, each run's data read by both versions of the measurement).
+
+Train steps shorter than the light-load recovery
+------------------------------------------------
+
+The first trains held each level for 100 us to 1 ms and judged settling against a band of 1 % (12 mV). At slow_cold and 0.1 ohm, step 278 released the load from 20 to 0.106 mA at 3.27 V and held it for 145 us. The pass was off, the output discharged at 0.108 mV/us, and VOUT still stood at 1.2059 V at the next edge, inside the band, so the step counted as settled. VOUT went on falling to 1.1950 V, 105 us into the following line step (3.27 to 3.31 V), and that step was charged with 11.17 mV of undershoot (scratch run of python3 -m weitrak_model trains, 300 steps a train, not kept in the project). Fix: each level is held for 400 us to 1.2 ms, and settling is judged against 1 mV. Every step now settles within its time, the slowest being the release from 20 to 0.1 mA at 2.63 V with 321.9 us at slow_cold (make trains).
+
+Level shift taken for a ringing extremum
+----------------------------------------
+
+The first count of extrema split VOUT at its crossings of the settled level from the edge on. Where the settled levels before and after a step differ by more than the 1 mV threshold, the first excursion was the shift itself. At fast_hot and 0.1 ohm, the 20 to 0.803 mA step at 2.75 V moved the settled level by 1.16 mV, and the ratio of its 14.9 mV overshoot to that shift read as a growth of 12.8 between successive extrema (scratch run of python3 -m weitrak_model trains, 20 steps a train). Extrema are now counted from where VOUT leaves the level it held by more than the threshold, and the decay is read from the largest extremum on. The same step now gives two extrema and a decay of 0.157. A test with a 1 mV shift (tests/test_trains.py) holds it.
+
+Model line step at 20 mA
+------------------------
+
+At 20 mA the fitted model gives 2.2 to 2.6 times less dip than the transistors after VIN falls from 3.6 to 1.5 V in 1 us, with 3.48 mV against 8.88 mV at 0.1 ohm and 4.10 mV against 10.72 mV at 1 ohm at typical, and 3.33 mV against 7.23 mV and 3.95 mV against 9.54 mV at fast_hot. At slow_cold the model's rise after VIN rises is 8.29 and 9.83 mV against 4.50 and 4.33 mV. At 0.1 mA the two agree within 1.7 mV (signoff sim linestep at the three corners, against scratch runs of the same stimulus on the model fitted by make trains, not kept in the project). The model's gate capacitance refers to VIN and VOUT only, so its gate follows a falling VIN at once, while the transistors' gate also sees the amplifier's output devices. Whether that is the cause was not checked. The model and its fit were not changed, so the line deviations of the trains are good to about a factor of 2.6 at heavy load, and doc/trains.rst states this with the trains' results.

@@ -130,6 +130,7 @@ make          # netlists, then every bench at the typical corner, printing its f
 make gds      # the drawn cells' GDS from their KLayout scripts
 make rules    # LU.b and wide-metal spacings on the drawn cells
 make crossings  # each block's shortest bench at the crossing corners, outside CI
+make trains   # the model fitted at the three corners and its long line and load trains, outside CI
 make datasheet  # datasheet plots and figure table from the signoff run that make test leaves
 make test     # pytest on the measurement code, then signoff run on every configuration
 ```
@@ -146,3 +147,4 @@ The measurement code in weitrak_measure/ (phase margin from the Tian loop break,
 - doc/design_review.rst, the findings of the plan's reviews and what covers each.
 - doc/failures.rst, each design failure met so far, with its cause and fix.
 - doc/crossings.rst, the runs at the corners that the three signoff corners leave out.
+- doc/trains.rst, the long line and load trains on the behavioural model.
