@@ -182,4 +182,4 @@ At 0.1 mA the two agree within 1.7 mV. At 20 mA the transistors' worst point is 
 Open
 ----
 
-The model's line step at 20 mA does not follow the transistors (entry in doc/failures.rst). At slow_cold the fit puts the pass device's drain resistance on its lower bound of 0.001 ohm, with an error of 37.5 % in the fitted output conductance (model bench in the same run), and the model's line and load figures at that corner inherit it. The trains run on the model alone, at the three signoff corners and with no mismatch.
+The model's line step at 20 mA does not follow the transistors (entry in doc/failures.rst). At slow_cold the fit puts the pass device's drain resistance on its lower bound of 0.001 ohm, with an error of 37.5 % in the fitted output conductance (model bench in the same run), and the trains at that corner run on that fit. The trains run on the model alone, at the three signoff corners and with no mismatch.
