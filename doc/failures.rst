@@ -325,3 +325,18 @@ Model operating point with VOUT near 20 V
 -----------------------------------------
 
 A test deck with three model instances at 3.3 V and 1.5 V (tests/cases/model_closed_form.sp) settled with VOUT at 19.95 to 19.98 V on the instance loaded by 1 kohm, with the pass at lambda 0.06, both without a VOUT guess and with a guess of 1.2 V (scratch runs, not kept in the project). The pass channel's factor 1 + lambda vsd / (1 + forward / lambda_charge) turns negative once vsd falls below about -1/lambda, 17 V below VIN, and the channel then drives current into a VOUT above VIN. The same expression is in the fit's channel current, where a grid down to vsd = -20 V shows it (pytest tests/test_model.py, an expected failure). With a guess of 1.3 V the deck reached 1.3014 V, and with lambda 0.01 and no guess 1.3013 V. The fitted lambda is 0.10 to 0.16 per volt (signoff sim model at the three corners), which moves the turn to 6 to 10 V below VIN. Fix: the factor takes |vsd| rounded over 10 mV, in the model and in the fit alike, so the channel carries current only from the higher of VIN and VOUT to the lower. The test deck runs at lambda 0.12 and settles at its closed form, and a grid down to vsd = -20 V finds no current against the channel's voltage (pytest tests/test_model.py).
+
+Train steps shorter than the light-load recovery
+------------------------------------------------
+
+The first trains held each level for 100 us to 1 ms and judged settling against a band of 1 % (12 mV). At slow_cold and 0.1 ohm, step 278 released the load from 20 to 0.106 mA at 3.27 V and held it for 145 us. The pass was off, the output discharged at 0.108 mV/us, and VOUT still stood at 1.2059 V at the next edge, inside the band, so the step counted as settled. VOUT went on falling to 1.1950 V, 105 us into the following line step (3.27 to 3.31 V), and that step was charged with 11.17 mV of undershoot (scratch run of python3 -m weitrak_model trains, 300 steps a train, not kept in the project). Fix: each level is held for 400 us to 1.2 ms, and settling is judged against 1 mV. Every step now settles within its time, the slowest being the release from 20 to 0.1 mA at 2.63 V with 321.9 us at slow_cold (make trains).
+
+Level shift taken for a ringing extremum
+----------------------------------------
+
+The first count of extrema split VOUT at its crossings of the settled level from the edge on. Where the settled levels before and after a step differ by more than the 1 mV threshold, the first excursion was the shift itself. At fast_hot and 0.1 ohm, the 20 to 0.803 mA step at 2.75 V moved the settled level by 1.16 mV, and the ratio of its 14.9 mV overshoot to that shift read as a growth of 12.8 between successive extrema (scratch run of python3 -m weitrak_model trains, 20 steps a train). Extrema are now counted from where VOUT leaves the level it held by more than the threshold, and the decay is read from the largest extremum on. The same step now gives two extrema and a decay of 0.157. A test with a 1 mV shift (tests/test_trains.py) holds it.
+
+Model line step at 20 mA
+------------------------
+
+At 20 mA the fitted model gives 2.2 to 2.6 times less dip than the transistors after VIN falls from 3.6 to 1.5 V in 1 us, with 3.48 mV against 8.88 mV at 0.1 ohm and 4.10 mV against 10.72 mV at 1 ohm at typical, and 3.33 mV against 7.23 mV and 3.95 mV against 9.54 mV at fast_hot. At slow_cold the model's rise after VIN rises is 8.29 and 9.83 mV against 4.50 and 4.33 mV. At 0.1 mA the two agree within 1.7 mV (signoff sim linestep at the three corners, against scratch runs of the same stimulus on the model fitted by make trains, not kept in the project). The model's gate capacitance refers to VIN and VOUT only, so its gate follows a falling VIN at once, while the transistors' gate also sees the amplifier's output devices. Whether that is the cause was not checked. The model and its fit were not changed, so the line deviations of the trains are good to about a factor of 2.6 at heavy load, and doc/trains.rst states this with the trains' results.
