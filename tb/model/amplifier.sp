@@ -14,8 +14,11 @@ xenable vin en vref ready en_on en_off run run_b ibias_enable 0 weitrak_enable
 xbias vin en_on en_off ready ibias_amp ibias_ss ibias_enable 0 weitrak_bias
 xsoftstart vin ibias_ss en_on en_off run run_b pass_out ss 0 weitrak_softstart
 
-* fb from a 1.2 V source through the divider itself
-vdrive drive 0 dc 1.2 ac 0
+* fb from a 1.2 V source through the divider itself; vstep adds the transient's overdrive,
+* so that the wake-up latches keep the state of the operating point, which a fresh op at
+* full overdrive does not always find
+vdrive drive_base 0 dc 1.2 ac 0
+vstep drive drive_base pwl(0 0 10u 0 11u 0.6 60u 0.6 61u 0 110u 0 111u -0.6 160u -0.6)
 xdivider drive fb 0 weitrak_divider
 xamplifier vin vref ss fb ibias_amp en_on gate 0 weitrak_amplifier
 
@@ -44,6 +47,7 @@ let pass_current = i(vpass_out)
 meas dc gate_light find v(gate) when pass_current=1e-3
 meas dc gate_heavy find v(gate) when pass_current=2e-2
 set levels = ( $&gate_light $&gate_heavy )
+set light_level = "$&gate_light"
 
 * divider ratio and resistance, state of the wake-up path
 op
@@ -77,27 +81,23 @@ foreach level $levels
   set output_value = "$&output_conductance"
   alter vhold acmag = 0
 
-* largest currents into and out of the held gate, fb 0.25 V off balance
-  let drive_high = $balance_value + 0.6
-  alter vdrive dc = $&drive_high
-  op
-  let sink = i(vammeter)
-  set sink_value = "$&sink"
-  let drive_low = $balance_value - 0.6
-  alter vdrive dc = $&drive_low
-  op
-  let source = -i(vammeter)
+* largest currents into and out of the held gate, fb 0.25 V above and then below balance
+  tran 0.1u 160u
+  meas tran pull_up find i(vammeter) at=55u
+  meas tran pull_down find i(vammeter) at=155u
+  let source = -pull_down
+  set sink_value = "$&pull_up"
   set source_value = "$&source"
   echo "amplifier_point = $level $balance_value $gm_value $gm_high_value $output_value $sink_value $source_value"
 end
 
-* swing of the free gate at both overdrives
-alter rhold = 1e12
-alter vdrive dc = 0.6
-op
-echo "gate_low = $&v(gate)"
-alter vdrive dc = 1.8
-op
-echo "gate_high = $&v(gate)"
+* swing of the gate, left free behind 1 Mohm, at both overdrives
+alter vhold dc = $light_level
+alter rhold = 1meg
+tran 0.1u 160u
+meas tran swing_high find v(gate) at=55u
+meas tran swing_low find v(gate) at=155u
+echo "gate_high = $&swing_high"
+echo "gate_low = $&swing_low"
 .endc
 .end
