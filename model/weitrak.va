@@ -29,6 +29,7 @@ module weitrak(VIN, VOUT, GND, EN, VREF);
     parameter real pass_slope = 1.3 from (1:inf);
     parameter real pass_lambda = 0.05 from [0:inf);
     parameter real pass_lambda_charge = 1 from (0:inf);
+    parameter real pass_drain_factor = 1.3 from (0:inf);
     parameter real pass_drain_resistance = 1 from (0:inf);
     parameter real pass_gate_overlap = 4.5e-12 from [0:inf);
     parameter real pass_gate_channel = 3e-12 from [0:inf);
@@ -104,7 +105,7 @@ module weitrak(VIN, VOUT, GND, EN, VREF);
         vsg = V(VIN, gate);
         vsd = V(VIN, drain);
         forward = softplus((vsg - pass_threshold) / slope);
-        reverse = softplus((vsg - pass_threshold - pass_slope * vsd) / slope);
+        reverse = softplus((vsg - pass_threshold - pass_drain_factor * vsd) / slope);
         // |vsd| rounded over 10 mV, so the channel stays passive with VOUT above VIN
         pass_current = pass_specific_current * (forward * forward - reverse * reverse)
             * (1 + pass_lambda * (sqrt(vsd * vsd + 1e-4) - 0.01) / (1 + forward / pass_lambda_charge));

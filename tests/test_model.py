@@ -14,7 +14,7 @@ VIN = 3.3
 NOMINAL = VIN - 1.2
 
 # specific current, threshold, slope factor, lambda, lambda charge, drain resistance
-PASS = (4e-4, 0.5, 1.3, 0.06, 2.0, 1.5)
+PASS = (4e-4, 0.5, 1.3, 0.06, 2.0, 1.5, 1.1)
 GATE_SWEEP = numpy.linspace(0, VIN, 67)
 DRAIN_SWEEP = numpy.linspace(0, 1, 51)
 POINT_VSG = numpy.array([0.6, 0.75, 0.9, 1.1])
@@ -47,13 +47,13 @@ def flat_deviation(columns, position, size):
 
 
 def unpack_pass(x):
-    return (numpy.exp(x[0]), x[1], x[2], x[3], numpy.exp(x[4]), numpy.exp(x[5]))
+    return (numpy.exp(x[0]), x[1], x[2], x[3], numpy.exp(x[4]), numpy.exp(x[5]), x[6])
 
 
 def pack_pass(parameters):
-    specific_current, threshold, slope_factor, lambda_, lambda_charge, drain_resistance = parameters
+    specific_current, threshold, slope_factor, lambda_, lambda_charge, drain_resistance, drain_factor = parameters
     return numpy.array([numpy.log(specific_current), threshold, slope_factor, lambda_, numpy.log(lambda_charge),
-                        numpy.log(drain_resistance)])
+                        numpy.log(drain_resistance), drain_factor])
 
 
 def pass_sweeps(parameters):
@@ -98,14 +98,14 @@ def test_pass_current_solves_the_series_drop():
     channel = PASS[:5]
     vsd = numpy.array([0.05, 0.2, 1.0, NOMINAL])
     current = fit.pass_current(1.2, vsd, PASS, THERMAL)
-    inner = fit.channel_current(1.2, vsd - current * PASS[5], *channel, THERMAL)
+    inner = fit.channel_current(1.2, vsd - current * PASS[5], *channel, THERMAL, PASS[6])
     assert current == pytest.approx(inner, rel=1e-12)
-    assert numpy.all(current < fit.channel_current(1.2, vsd, *channel, THERMAL))
+    assert numpy.all(current < fit.channel_current(1.2, vsd, *channel, THERMAL, PASS[6]))
 
 
 def test_pass_channel_is_passive():
     vsg, vsd = numpy.meshgrid(numpy.linspace(0, VIN, 34), numpy.linspace(-20, VIN, 234))
-    current = fit.channel_current(vsg, vsd, *PASS[:5], THERMAL)
+    current = fit.channel_current(vsg, vsd, *PASS[:5], THERMAL, PASS[6])
     assert numpy.all(current * vsd >= 0)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from weitrak_measure import MeasureError, loadstep
+from weitrak_measure import MeasureError, linestep, loadstep
 from weitrak_measure.table import read_table
 
 from . import fit
@@ -19,6 +19,9 @@ MODEL = ROOT / "build" / "model" / "weitrak.osdi"
 STEP_UP = 20e-6
 STEP_DOWN = 150e-6
 STEP_STOP = 300e-6
+LINE_UP = 50e-6
+LINE_DOWN = 350e-6
+LINE_STOP = 650e-6
 DECK_TIMEOUT = 900
 HEADROOM_CURRENT = 33e-3
 
@@ -96,9 +99,14 @@ def characterise(folder, vin, temperature):
     points = take(results, "pass_point", 4, 5, "pass.sp")
     gate = read_table(folder / "pass_gate.dat", ("source_gate", "pass_current"))
     drain = read_table(folder / "pass_drain.dat", ("source_drain", "pass_current"))
-    (specific_current, threshold, slope_factor, lambda_, lambda_charge, drain_resistance), pass_error = fit.fit_pass(
+    lines = []
+    for level in ("light", "heavy"):
+        line = read_table(folder / f"pass_line_{level}.dat", ("source_drain", "source_gate", "pass_current"))
+        lines.append((line["source_drain"], line["source_gate"], line["pass_current"]))
+    (specific_current, threshold, slope_factor, lambda_, lambda_charge, drain_resistance,
+     drain_factor), pass_error = fit.fit_pass(
         (gate["source_gate"], gate["pass_current"]), (drain["source_drain"], drain["pass_current"]),
-        (vin - points[:, 0], points[:, 1], points[:, 2]), vin - 1.2, vin, thermal)
+        (vin - points[:, 0], points[:, 1], points[:, 2]), vin - 1.2, vin, thermal, lines)
     vsg_points = vin - points[:, 0]
     miller = points[:, 4].mean()
     overlap, channel, capacitance_error = fit.fit_gate_capacitance(
@@ -110,10 +118,12 @@ def characterise(folder, vin, temperature):
     order = numpy.argsort(drain["pass_current"])
     headroom = numpy.interp(HEADROOM_CURRENT, drain["pass_current"][order], drain["source_drain"][order])
     parameters.update(pass_specific_current=specific_current, pass_threshold=threshold, pass_slope=slope_factor,
-                      pass_lambda=lambda_, pass_lambda_charge=lambda_charge, pass_drain_resistance=drain_resistance, pass_gate_overlap=overlap,
+                      pass_lambda=lambda_, pass_lambda_charge=lambda_charge,
+                      pass_drain_factor=drain_factor, pass_drain_resistance=drain_resistance, pass_gate_overlap=overlap,
                       pass_gate_channel=channel, pass_miller=miller)
     figures.update(pass_specific_current_ma=1e3 * specific_current, pass_threshold_v=threshold,
                    pass_slope_factor=slope_factor, pass_lambda_per_v=lambda_, pass_lambda_charge=lambda_charge,
+                   pass_drain_factor=drain_factor,
                    pass_drain_resistance_ohm=drain_resistance, pass_headroom_mv=1e3 * headroom,
                    pass_gm_light_ms=1e3 * points[0, 1], pass_gm_heavy_ms=1e3 * points[3, 1],
                    pass_gds_heavy_us=1e6 * points[3, 2], pass_gate_capacitance_pf=1e12 * points[:, 3].max(),
@@ -203,6 +213,17 @@ def compare(folder):
     figures["undershoot_error_pct"] = 100 * abs(steps["model"]["undershoot_mv"] - reference) / reference
     figures["overshoot_error_pct"] = (100 * abs(steps["model"]["overshoot_mv"] - steps["transistors"]["overshoot_mv"])
                                       / steps["transistors"]["overshoot_mv"])
+
+    # the line step that the trains repeat, printed beside the load step and gating nothing
+    lines = {}
+    for source in ("transistors", "model"):
+        simulate(folder, f"line_{source}.sp")
+        lines[source] = linestep.measure(folder / f"line_{source}.dat", LINE_UP, LINE_DOWN, LINE_STOP)
+        figures[f"{source}_line_deviation_mv"] = lines[source]["deviation_mv"]
+    reference = lines["transistors"]["deviation_mv"]
+    if reference <= 0:
+        raise MeasureError(f"the transistors show no line-step deviation ({reference:.4g} mV)")
+    figures["line_deviation_error_pct"] = 100 * abs(lines["model"]["deviation_mv"] - reference) / reference
     return figures
 
 

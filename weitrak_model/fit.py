@@ -39,14 +39,18 @@ def softplus(x):
     return numpy.logaddexp(0.0, x)
 
 
-def channel_current(vsg, vsd, specific_current, threshold, slope_factor, lambda_, lambda_charge, thermal):
+def channel_current(vsg, vsd, specific_current, threshold, slope_factor, lambda_, lambda_charge, thermal,
+                    drain_factor=None):
     """EKV current of the pass channel, source on VIN, as in the model.
 
     The output conductance falls from its weak-inversion value as the channel charge passes lambda_charge.
+    drain_factor, the drain's weight in the reverse charge (the slope factor where not given), sets how
+    soft the knee into saturation is.
     """
     slope = 2 * slope_factor * thermal
+    drain_factor = slope_factor if drain_factor is None else drain_factor
     forward = softplus((vsg - threshold) / slope)
-    reverse = softplus((vsg - threshold - slope_factor * vsd) / slope)
+    reverse = softplus((vsg - threshold - drain_factor * vsd) / slope)
     modulation = 1 + lambda_ * smooth_magnitude(vsd) / (1 + forward / lambda_charge)
     return specific_current * (forward**2 - reverse**2) * modulation
 
@@ -58,11 +62,11 @@ def smooth_magnitude(value):
 
 def pass_current(vsg, vsd, parameters, thermal):
     """Current through the channel and the drain resistance in series, solved by bisection."""
-    specific_current, threshold, slope_factor, lambda_, lambda_charge, drain_resistance = parameters
+    specific_current, threshold, slope_factor, lambda_, lambda_charge, drain_resistance, *rest = parameters
     vsg = numpy.asarray(vsg, dtype=float)
     vsd = numpy.asarray(vsd, dtype=float)
     low = numpy.zeros(numpy.broadcast(vsg, vsd).shape)
-    channel = (specific_current, threshold, slope_factor, lambda_, lambda_charge, thermal)
+    channel = (specific_current, threshold, slope_factor, lambda_, lambda_charge, thermal, *rest)
     high = channel_current(vsg, vsd, *channel) + 0 * low
     for _ in range(60):
         middle = 0.5 * (low + high)
@@ -72,12 +76,14 @@ def pass_current(vsg, vsd, parameters, thermal):
     return 0.5 * (low + high)
 
 
-def fit_pass(gate_sweep, drain_sweep, points, vsd_nominal, vsg_full, thermal):
+def fit_pass(gate_sweep, drain_sweep, points, vsd_nominal, vsg_full, thermal, lines=()):
     """Fit the pass channel to a gate sweep at the regulated output and a headroom sweep at full drive.
 
     gate_sweep: (vsg, current) at vsd_nominal; drain_sweep: (vsd, current) at vsg_full;
-    points: (vsg, gm, gds) at vsd_nominal, whose output conductance sets lambda.
-    Returns (specific_current, threshold, slope_factor, lambda, lambda_charge, drain_resistance) and the worst relative
+    points: (vsg, gm, gds) at vsd_nominal, whose output conductance sets lambda;
+    lines: (vsd, vsg, current) sweeps of VIN under a held source-gate voltage, as a line step moves the pass.
+    Returns (specific_current, threshold, slope_factor, lambda, lambda_charge, drain_resistance, drain_factor)
+    and the worst relative
     errors in percent of the swept currents, of gm and of gds.
     """
     vsg, gate_current = gate_sweep
@@ -88,9 +94,17 @@ def fit_pass(gate_sweep, drain_sweep, points, vsd_nominal, vsg_full, thermal):
     vsd, drain_current = vsd[used], drain_current[used]
     if vsg.size < 10 or vsd.size < 5:
         raise MeasureError(f"pass fit: {vsg.size} gate and {vsd.size} headroom points in range, too few")
+    line_vsd, line_vsg, line_current = (numpy.array([]),) * 3
+    for line in lines:
+        columns = [numpy.asarray(column, dtype=float) for column in line]
+        checked(columns[2], "pass fit, line sweep current", positive=True)
+        if columns[0].size < 10:
+            raise MeasureError(f"pass fit: {columns[0].size} points in a line sweep, too few")
+        line_vsd, line_vsg, line_current = (numpy.concatenate([old, new]) for old, new in
+                                            zip((line_vsd, line_vsg, line_current), columns))
 
     def unpack(x):
-        return (numpy.exp(x[0]), x[1], x[2], x[3], numpy.exp(x[4]), numpy.exp(x[5]))
+        return (numpy.exp(x[0]), x[1], x[2], x[3], numpy.exp(x[4]), numpy.exp(x[5]), x[6])
 
     point_vsg, point_gm, point_gds = (numpy.asarray(column, dtype=float) for column in points)
     if point_vsg.size == 0:
@@ -104,21 +118,23 @@ def fit_pass(gate_sweep, drain_sweep, points, vsd_nominal, vsg_full, thermal):
         parameters = unpack(x)
         gate_model = pass_current(vsg, vsd_nominal, parameters, thermal)
         drain_model = pass_current(vsg_full, vsd, parameters, thermal)
+        line_model = pass_current(line_vsg, line_vsd, parameters, thermal)
         gm_model = (pass_current(point_vsg + step, vsd_nominal, parameters, thermal)
                     - pass_current(point_vsg - step, vsd_nominal, parameters, thermal)) / (2 * step)
         gds_model = (pass_current(point_vsg, vsd_nominal + step, parameters, thermal)
                      - pass_current(point_vsg, vsd_nominal - step, parameters, thermal)) / (2 * step)
         return numpy.concatenate([numpy.log(gate_model / gate_current), numpy.log(drain_model / drain_current),
+                                  numpy.log(line_model / line_current),
                                   numpy.log(gm_model / point_gm), numpy.log(gds_model / point_gds)])
 
-    start = numpy.array([numpy.log(1e-3), 0.6, 1.4, 0.05, 0.0, numpy.log(1.0)])
-    bounds = ([numpy.log(1e-7), -0.5, 1.0, 0.0, numpy.log(1e-2), numpy.log(1e-3)],
-              [numpy.log(1.0), 1.5, 3.0, 2.0, numpy.log(1e3), numpy.log(1e3)])
+    start = numpy.array([numpy.log(1e-3), 0.6, 1.4, 0.05, 0.0, numpy.log(1.0), 1.4])
+    bounds = ([numpy.log(1e-7), -0.5, 1.0, 0.0, numpy.log(1e-2), numpy.log(1e-3), 0.3],
+              [numpy.log(1.0), 1.5, 3.0, 2.0, numpy.log(1e3), numpy.log(1e3), 3.0])
     solution = least_squares(residual, start, bounds=bounds, x_scale="jac")
     if not solution.success:
         raise MeasureError(f"pass fit did not converge: {solution.message}")
     error = 100 * numpy.abs(numpy.expm1(solution.fun))
-    sweeps = vsg.size + vsd.size
+    sweeps = vsg.size + vsd.size + line_vsd.size
     count = point_vsg.size
     worst = (error[:sweeps].max(), error[sweeps:sweeps + count].max(), error[sweeps + count:].max())
     refuse_beyond("pass current", worst[0], PASS_CURRENT_LIMIT_PCT, "%")

@@ -10,8 +10,15 @@ voutput vout 0 1.2
 
 xpass vin gate run vout 0 weitrak_pass
 
+* a second copy for the line sweeps: VIN swept under a gate held at a fixed source-gate voltage
+vline vin_line 0 {vdd}
+rrun_line vin_line run_line 10k
+vsg_line vin_line gate_line 0.8
+voutput_line vout_line 0 1.2
+xpass_line vin_line gate_line run_line vout_line 0 weitrak_pass
+
 .control
-save v(gate) v(vout) i(voutput) i(vgate)
+save v(gate) v(vout) i(voutput) i(vgate) v(vin_line) i(voutput_line)
 set wr_singlescale
 set wr_vecnames
 
@@ -25,6 +32,24 @@ meas dc gate_2 find v(gate) when pass_current=1e-3
 meas dc gate_3 find v(gate) when pass_current=5e-3
 meas dc gate_4 find v(gate) when pass_current=2e-2
 set levels = ( $&gate_1 $&gate_2 $&gate_3 $&gate_4 )
+let light = vin_level - gate_2
+let heavy = vin_level - gate_4
+set light_vsg = "$&light"
+set heavy_vsg = "$&heavy"
+
+* line sweeps at the 1 mA and 20 mA source-gate voltages, as a VIN step leaves them
+alter vsg_line dc = $light_vsg
+dc vline 1.4 3.7 10m
+let pass_current = i(voutput_line)
+let source_drain = v(vin_line) - 1.2
+let source_gate = source_drain * 0 + $light_vsg
+wrdata pass_line_light.dat source_drain source_gate pass_current
+alter vsg_line dc = $heavy_vsg
+dc vline 1.4 3.7 10m
+let pass_current = i(voutput_line)
+let source_drain = v(vin_line) - 1.2
+let source_gate = source_drain * 0 + $heavy_vsg
+wrdata pass_line_heavy.dat source_drain source_gate pass_current
 
 * headroom sweep with the gate at ground, the amplifier's lowest reach
 alter vgate dc = 0
