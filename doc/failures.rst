@@ -109,8 +109,6 @@ Start-up operating point failed on the drawn amplifier
 
 With the extracted amplifier, the start-up bench's first operating point failed at slow_cold, first at 3.6 V and, after three nodesets, at 1.5 V (signoff sim startup, slow_cold). Gmin and source stepping failed and the transient operating point stopped with a time step too small. In the shut-down state the idle amplifier's nodes rest on leakage alone at -40 C, and the extraction adds nodes (dummies, and the rppd body as a floating net with 17.7 fF to GND), which moved Newton off a path that had converged on the schematic by luck. Removing the floating body net alone also made it converge, but that net is the extraction's. Fix: the bench sets nodesets on the idle amplifier's labelled nets (common_source, cascode_bias, drain_fb, drain_ref, sink_out and sink_mirror at 0 V, mirror at VIN), the values that the converged solution gives within a few millivolts.
 
-The sinks now run 0.12 V below the loads' drain voltage at -40 C, and drain-induced barrier lowering in the 2 um lv NMOS takes about 9 % off the 1:4 ratio there. The transconductance at slow_cold fell from 503 uS to 457.5 uS against 500 uS (signoff sim amplifier, slow_cold), while typical and fast_hot give 668.5 uS and 765.6 uS. A sink level of 0.11 V gave 439 uS, and one of 0.134 V gave 449 uS. More tail current would restore it, but the ground current at fast_hot is already above its limit. The row stays open until the loads and sinks are moved to a higher density with a wide-swing cascode on the load side, so that both run at the same drain voltage.
-
 Mz did not follow a load step
 -----------------------------
 
@@ -339,4 +337,6 @@ The first count of extrema split VOUT at its crossings of the settled level from
 Model line step at 20 mA
 ------------------------
 
-At 20 mA the fitted model gives 2.2 to 2.6 times less dip than the transistors after VIN falls from 3.6 to 1.5 V in 1 us, with 3.48 mV against 8.88 mV at 0.1 ohm and 4.10 mV against 10.72 mV at 1 ohm at typical, and 3.33 mV against 7.23 mV and 3.95 mV against 9.54 mV at fast_hot. At slow_cold the model's rise after VIN rises is 8.29 and 9.83 mV against 4.50 and 4.33 mV. At 0.1 mA the two agree within 1.7 mV (signoff sim linestep at the three corners, against scratch runs of the same stimulus on the model fitted by make trains, not kept in the project). The model's gate capacitance refers to VIN and VOUT only, so its gate follows a falling VIN at once, while the transistors' gate also sees the amplifier's output devices. Whether that is the cause was not checked. The model and its fit were not changed, so the line deviations of the trains are good to about a factor of 2.6 at heavy load, and doc/trains.rst states this with the trains' results.
+At 20 mA the fitted model gives 2.2 to 2.6 times less dip than the transistors after VIN falls from 3.6 to 1.5 V in 1 us, with 3.48 mV against 8.88 mV at 0.1 ohm and 4.10 mV against 10.72 mV at 1 ohm at typical, and 3.33 mV against 7.23 mV and 3.95 mV against 9.54 mV at fast_hot. At slow_cold the model's rise after VIN rises is 8.29 and 9.83 mV against 4.50 and 4.33 mV. At 0.1 mA the two agree within 1.7 mV (signoff sim linestep at the three corners, against scratch runs of the same stimulus on the model fitted by make trains, not kept in the project). The model's gate capacitance refers to VIN and VOUT only, so its gate follows a falling VIN at once, while the transistors' gate also sees the amplifier's output devices. Whether that is the cause was not checked. With that fit the line deviations of the trains were good to about a factor of 2.6 at heavy load.
+
+Two changes followed. The pass device's fit now also takes two sweeps of VIN from 1.4 to 3.7 V under a held source-gate voltage (the 1 mA and 20 mA levels), as a line step moves it, and the reverse charge has a drain factor of its own, which softens the knee into saturation. At typical the transistors' current at the 20 mA level falls 2.44 mA from 2.4 V to 0.3 V across the pass, which the first fit gave as 1.20 mA and the new one as 2.41 mA (scratch fits on the pass deck's data at typical, not kept). The model bench now runs the line step at 20 mA and 1 ohm on both and prints it. The dip after VIN falls is still 4.88 mV against 10.72 mV at typical, 4.43 mV against 9.54 mV at fast_hot and 7.98 mV against 10.40 mV at slow_cold (make trains at commit 7d06717, its model bench). The transistors' pass gate lags VIN by 68 mV during the fall at typical and the model's by 20 mV. A small-signal run of the amplifier alone, with its gate held at the 20 mA level, showed a coupling from VIN to its output of 0.13 pF at 10 kHz rising to about 1 pF near 1 MHz (scratch run, not kept), which the model does not carry. The cause was not settled. The line step gates nothing, and the model's line figures stay low by up to a factor of 2.2 at heavy load.

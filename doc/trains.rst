@@ -81,7 +81,7 @@ The specification holds its rows on the transistors. The trains hold the model t
 Results
 -------
 
-Every row is met by every train, every step settles within its time, and no ringing lasts (make trains at commit 7eb33d8, 73 s in all, with each train's ngspice run under 10 s). The model bench in the same run matches the transistors' 1 to 20 mA undershoot within 4.10 to 4.35 %.
+Every row is met by every train, every step settles within its time, and no ringing lasts (make trains at commit 7d06717, 108 s in all, with each train's ngspice run under 10 s). The model bench in the same run matches the transistors' 1 to 20 mA undershoot within 2.71 to 3.77 %.
 
 .. list-table::
    :header-rows: 1
@@ -95,91 +95,82 @@ Every row is met by every train, every step settles within its time, and no ring
      - Most extrema, largest decay
      - ngspice run
    * - typical, 0.1 ohm
-     - 15.45 mV, 15.98 mV
-     - 18.49 mV, 18.52 mV
-     - 3.47 mV
-     - 1.19964 to 1.20036 V
-     - 243.2 us
-     - 2, 0.335
-     - 8.1 s
-   * - typical, 1 ohm
-     - 13.47 mV, 13.25 mV
-     - 17.42 mV, 14.73 mV
+     - 15.52 mV, 16.06 mV
+     - 18.55 mV, 19.39 mV
      - 3.62 mV
-     - 1.19964 to 1.20036 V
-     - 202.2 us
+     - 1.19962 to 1.20036 V
+     - 243.8 us
+     - 2, 0.335
+     - 9.0 s
+   * - typical, 1 ohm
+     - 13.52 mV, 13.30 mV
+     - 17.47 mV, 15.45 mV
+     - 3.69 mV
+     - 1.19962 to 1.20036 V
+     - 202.5 us
      - 2, 0.350
-     - 8.5 s
+     - 9.9 s
    * - slow_cold, 0.1 ohm
-     - 18.06 mV, 18.40 mV
-     - 22.08 mV, 23.24 mV
-     - 7.48 mV
+     - 19.15 mV, 19.71 mV
+     - 22.73 mV, 23.45 mV
+     - 6.16 mV
      - 1.19974 to 1.20016 V
-     - 321.9 us
-     - 2, 0.361
-     - 9.8 s
-   * - slow_cold, 1 ohm
-     - 15.62 mV, 16.41 mV
-     - 20.65 mV, 18.86 mV
-     - 7.81 mV
-     - 1.19974 to 1.20016 V
-     - 267.7 us
-     - 2, 0.434
+     - 331.5 us
+     - 2, 0.377
      - 9.2 s
+   * - slow_cold, 1 ohm
+     - 16.06 mV, 17.05 mV
+     - 20.91 mV, 19.05 mV
+     - 6.81 mV
+     - 1.19974 to 1.20016 V
+     - 279.6 us
+     - 2, 0.451
+     - 9.5 s
    * - fast_hot, 0.1 ohm
-     - 14.82 mV, 15.09 mV
-     - 18.29 mV, 17.71 mV
-     - 3.32 mV
-     - 1.19926 to 1.20083 V
-     - 203.2 us
+     - 14.89 mV, 15.18 mV
+     - 18.35 mV, 18.33 mV
+     - 3.42 mV
+     - 1.19923 to 1.20083 V
+     - 204.0 us
      - 2, 0.259
-     - 7.7 s
+     - 9.7 s
    * - fast_hot, 1 ohm
-     - 12.99 mV, 12.69 mV
-     - 17.30 mV, 13.98 mV
-     - 3.35 mV
-     - 1.19926 to 1.20083 V
-     - 164.6 us
+     - 13.06 mV, 12.76 mV
+     - 17.36 mV, 14.49 mV
+     - 3.42 mV
+     - 1.19923 to 1.20083 V
+     - 165.1 us
      - 2, 0.254
-     - 8.4 s
+     - 9.6 s
 
-The worst steps are at slow_cold. The largest undershoot, 22.08 mV, follows step 164 of the 0.1 ohm train at 128.81 ms (0.161 to 20 mA at 2.08 V), and the largest overshoot, 23.24 mV, follows step 52 at 43.32 ms (20 to 0.127 mA at 1.5 V), which is also the largest error from 1.2 V (22.98 mV). The largest line deviation, 7.81 mV, follows step 189 of the 1 ohm train at 151.04 ms (1.5 to 3.54 V at 10.1 mA).
+The worst steps are at slow_cold. The largest undershoot, 22.73 mV, follows step 164 of the 0.1 ohm train at 128.81 ms (0.161 to 20 mA at 2.08 V), and the largest overshoot, 23.45 mV, follows step 52 at 43.32 ms (20 to 0.127 mA at 1.5 V), which is also the largest error from 1.2 V (23.19 mV). The largest line deviation, 6.81 mV, follows step 189 of the 1 ohm train at 151.04 ms (1.5 to 3.54 V at 10.1 mA).
 
-Settling is slowest after a release to light load. The pass is then off, and only the load and the divider discharge the output capacitor, at about 0.1 mV/us at 0.1 mA, so the 20 to 0.1 mA step at 2.63 V (step 4 of the 0.1 ohm train at 3.08 ms) takes 321.9 us at slow_cold. After such a release VOUT also falls below its settled level before the loop takes hold, by at most 4.03 mV at typical, 6.49 mV at slow_cold (20 to 0.4 mA at 1.5 V, 78 us after the edge) and 2.94 mV at fast_hot, as read from the data of the same run. For this reason each step lasts at least 400 us (doc/failures.rst, entry on the train steps). Line steps settle within 14.7 us.
+Settling is slowest after a release to light load. The pass is then off, and only the load and the divider discharge the output capacitor, at about 0.1 mV/us at 0.1 mA, so the 20 to 0.1 mA step at 2.63 V (step 4 of the 0.1 ohm train at 3.08 ms) takes 331.5 us at slow_cold. For this reason each step lasts at least 400 us (doc/failures.rst, entry on the train steps). Line steps settle within 14.1 us.
 
 Model against the transistors
 -----------------------------
 
-The model is fitted to the blocks and compared with the transistors on the load step alone. The line step was compared in scratch runs of the line-step stimulus on the fitted model (not kept in the project) against the transistor bench (signoff sim linestep at the three corners). The table gives the worst deviation of the two edges.
+The model bench runs the model and the transistors through the load step that model_agreement judges, and through the line step of the line-step bench at 20 mA and 1 ohm, VIN from 1.5 to 3.6 V and back with 1 us edges. The line step gates nothing. The figures below come from the model bench in the same run (build/trains/fit).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, load
-     - Transistors, 0.1 ohm and 1 ohm
-     - Model, 0.1 ohm and 1 ohm
-   * - typical, 0.1 mA
-     - 1.57 mV, 1.64 mV
-     - 1.23 mV, 1.71 mV
-   * - typical, 20 mA
-     - 8.88 mV, 10.72 mV
-     - 3.81 mV, 4.19 mV
-   * - slow_cold, 0.1 mA
-     - 1.97 mV, 1.99 mV
-     - 2.66 mV, 3.67 mV
-   * - slow_cold, 20 mA
-     - 8.85 mV, 10.40 mV
-     - 8.29 mV, 9.83 mV
-   * - fast_hot, 0.1 mA
-     - 1.01 mV, 1.08 mV
-     - 0.92 mV, 1.31 mV
-   * - fast_hot, 20 mA
-     - 7.23 mV, 9.54 mV
-     - 3.77 mV, 3.98 mV
+   * - Corner
+     - Load step undershoot, transistors and model
+     - Line step deviation, transistors and model
+   * - typical
+     - 16.80 mV, 16.19 mV
+     - 10.72 mV, 4.88 mV
+   * - slow_cold
+     - 21.73 mV, 21.14 mV
+     - 10.40 mV, 7.98 mV
+   * - fast_hot
+     - 16.23 mV, 15.62 mV
+     - 9.54 mV, 4.43 mV
 
-At 0.1 mA the two agree within 1.7 mV. At 20 mA the transistors' worst point is the dip after VIN falls, which the model gives 2.2 to 2.6 times too small at typical and fast_hot, while at slow_cold the model's rise after VIN rises is about twice the transistors'. The line deviations of the trains are therefore good to about a factor of 2.6 at heavy load. The transistors' own line-step bench reads 10.72 mV at most, far below the 80 mV limit.
+The load step agrees within 4 %. The line step does not: the transistors' worst point is the dip after VIN falls, which the model gives 2.2 times too small at typical and fast_hot and 1.3 times too small at slow_cold. During the 1 us fall of VIN the transistors' pass gate lags VIN by up to 68 mV at typical, and the model's by 20 mV (the pass source-gate voltage in line_transistors.dat and line_model.dat of the model bench at typical, from a signoff sim model run on the same commit). The line deviations of the trains are therefore low by up to a factor of 2.2 at heavy load. The transistors' own line-step bench reads 10.72 mV at most, far below the 80 mV limit.
 
 Open
 ----
 
-The model's line step at 20 mA does not follow the transistors (entry in doc/failures.rst). At slow_cold the fit puts the pass device's drain resistance on its lower bound of 0.001 ohm, with an error of 37.5 % in the fitted output conductance (model bench in the same run), and the trains at that corner run on that fit. The trains run on the model alone, at the three signoff corners and with no mismatch.
+The model's line step at 20 mA does not follow the transistors (entry in doc/failures.rst). At slow_cold and fast_hot the fit puts the pass device's drain resistance on its lower bound of 0.001 ohm, and at slow_cold the fitted output conductance is 55.6 % off at worst (model bench in the same run), so the trains at that corner run on that fit. The trains run on the model alone, at the three signoff corners and with no mismatch.

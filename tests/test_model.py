@@ -531,12 +531,33 @@ def step_response(time, dip, rise, unloaded=1.2, loaded=1.195):
     return vout + numpy.where(time > DOWN, loaded - unloaded + bump(DOWN, rise), 0)
 
 
-def compare_steps(folder, monkeypatch, transistors, model):
+def line_response(time, deviation):
+    """VOUT dipping by the deviation after each VIN edge, Mz's drive steady."""
+    vout = numpy.full_like(time, 1.2)
+    for edge in (bench.LINE_UP, bench.LINE_DOWN):
+        elapsed = numpy.clip(time - edge, 0, None) / TAU
+        vout = vout - deviation * elapsed * numpy.exp(1 - elapsed)
+    return vout
+
+
+def compare_steps(folder, monkeypatch, transistors, model, lines=(0.010, 0.004)):
     time = numpy.arange(0, bench.STEP_STOP * 1e9 + 1, 50) / 1e9
-    for source, shape in (("transistors", transistors), ("model", model)):
+    line_time = numpy.arange(0, bench.LINE_STOP * 1e9 + 1, 50) / 1e9
+    for source, shape, deviation in (("transistors", transistors, lines[0]), ("model", model, lines[1])):
         write_table(folder / f"step_{source}.dat", {"time": time, "vout": step_response(time, *shape)})
+        write_table(folder / f"line_{source}.dat", {"time": line_time, "vout": line_response(line_time, deviation),
+                                                    "vsg": numpy.full_like(line_time, 1.0)})
     monkeypatch.setattr(bench, "simulate", lambda folder, deck: {})
     return bench.compare(folder)
+
+
+@pytest.mark.parametrize("lines, error", [((0.010, 0.004), 60.0), ((0.004, 0.010), 150.0)],
+                         ids=["model_low", "model_high"])
+def test_line_error_is_relative_to_the_transistors(tmp_path, monkeypatch, lines, error):
+    figures = compare_steps(tmp_path, monkeypatch, (0.025, 0.012), (0.015, 0.009), lines)
+    assert figures["transistors_line_deviation_mv"] == pytest.approx(1e3 * lines[0], rel=1e-3)
+    assert figures["model_line_deviation_mv"] == pytest.approx(1e3 * lines[1], rel=1e-3)
+    assert figures["line_deviation_error_pct"] == pytest.approx(error, rel=1e-3)
 
 
 @pytest.mark.parametrize(
