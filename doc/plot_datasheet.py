@@ -238,6 +238,7 @@ MODEL_FIGURES = (
     ("pass_threshold_v", "Pass threshold (EKV fit)", "V"),
     ("pass_slope_factor", "Pass slope factor (EKV fit)", ""),
     ("pass_specific_current_ma", "Pass specific current (EKV fit)", "mA"),
+    ("pass_drain_factor", "Pass drain factor of the reverse charge (EKV fit)", ""),
     ("pass_gm_light_ms", "Pass transconductance at 0.1 mA", "mS"),
     ("pass_gm_heavy_ms", "Pass transconductance at 20 mA", "mS"),
     ("pass_gate_capacitance_pf", "Pass gate capacitance, largest over the load", "pF"),
@@ -259,6 +260,9 @@ MODEL_FIGURES = (
     ("transistors_overshoot_mv", "Overshoot, transistors", "mV"),
     ("model_overshoot_mv", "Overshoot, model", "mV"),
     ("overshoot_error_pct", "Model against transistors, overshoot", "%"),
+    ("transistors_line_deviation_mv", "Line step deviation at 20 mA and 1 ohm, transistors", "mV"),
+    ("model_line_deviation_mv", "Line step deviation at 20 mA and 1 ohm, model", "mV"),
+    ("line_deviation_error_pct", "Model against transistors, line step (gates nothing)", "%"),
 )
 
 

@@ -142,7 +142,7 @@ make test     # pytest on the measurement code, then signoff run on every config
 
 `.ci/run` installs what it needs and runs `make test`.
 
-The flow needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the build machine. `signoff` judges every row against signoff/weitrak.limits.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The flow needs ngspice, xschem, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the build machine. `signoff` judges every row against signoff/weitrak.limits.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The measurement code in weitrak_measure/ (phase margin from the Tian loop break, undershoot, overshoot, settling, peak current and peak voltage) needs only numpy. The model bench in weitrak_model/ fits the behavioural model's parameters with scipy, and the datasheet plots are drawn with matplotlib. OpenVAF compiles the model.
 
