@@ -1,5 +1,4 @@
-// weitrak behavioural model: output pole, tracking zero, amplifier slew and pass dropout
-// continuous-time only, with no event functions, so it runs in OpenVAF and ngspice
+// continuous-time only: OpenVAF compiles event functions but ngspice runs them wrongly
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -126,9 +125,11 @@ module weitrak(VIN, VOUT, GND, EN, VREF);
         I(VIN, zero) <+ zero_specific_current * (zero_forward * zero_forward - zero_reverse * zero_reverse);
 
         // Mz's gate: coupled to the pass gate through Cf, pulled through Rb to the sensed level
-        // ln(exp(x) - 1) taken as ln(x) near zero, and the chain's drive kept above zero
+        // ln(exp(x) - 1) taken as ln(x) near zero and as x far above, and the chain's drive kept above zero
         chain_charge = sense_ratio * forward;
-        if (chain_charge > 1e-6)
+        if (chain_charge > 40)
+            chain_vsg = sense_offset + slope * chain_charge;
+        else if (chain_charge > 1e-6)
             chain_vsg = sense_offset + slope * ln(exp(chain_charge) - 1);
         else
             chain_vsg = sense_offset + slope * ln(chain_charge + 1e-30);
