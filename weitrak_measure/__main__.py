@@ -1,9 +1,8 @@
 import argparse
-import math
 import os
 import sys
 
-from . import MeasureError, linestep, loadstep, stability, startup, tracking
+from . import MeasureError, linestep, loadstep, report, stability, startup, tracking
 
 
 def parse_arguments(arguments):
@@ -44,23 +43,12 @@ def run(arguments):
         results = linestep.measure(os.path.join(folder, "linestep.dat"), arguments.up, arguments.down, arguments.stop)
     else:
         results = startup.measure(folder, startup.parse_cases(arguments.cases))
-
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} came out as {value}")
     return results
 
 
 def main(arguments=None):
     arguments = parse_arguments(arguments)
-    try:
-        results = run(arguments)
-    except MeasureError as error:
-        print(f"weitrak_measure {arguments.command}: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(f"weitrak_measure {arguments.command}", lambda: run(arguments))
 
 
 sys.exit(main())

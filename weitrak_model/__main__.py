@@ -1,8 +1,7 @@
 import argparse
-import math
 import sys
 
-from weitrak_measure import MeasureError
+from weitrak_measure import report
 
 from . import bench, trains
 
@@ -16,17 +15,7 @@ def main(arguments=None):
     arguments = parser.parse_args(arguments)
     if arguments.command == "trains":
         return trains.run(arguments)
-    try:
-        figures = bench.run()
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"weitrak_model {arguments.command}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(f"weitrak_model {arguments.command}", bench.run)
 
 
 sys.exit(main())
