@@ -255,7 +255,7 @@ The command bench ``model`` (weitrak_model, run by ``signoff run`` at every corn
 
    The model bench's load step at each corner, transistors and model (signoff run, model bench).
 
-The load step agrees within a few percent at every corner. The line step at 20 mA does not: the model gives the dip after VIN falls about half as deep as the transistors, because their pass gate lags a falling VIN more than the model's (doc/failures.rst, entry on the model's line step). The row model_agreement judges the load step alone, and the line figures above gate nothing. The long line and load trains on the model, outside CI, are in doc/trains.rst.
+The load step agrees within a few percent at every corner. The line step at 20 mA does not: the model gives the dip after VIN falls about half as deep as the transistors, because the transistor amplifier's mirror node lags a falling VIN and its output stops answering fb during the edge, which the model does not carry (doc/failures.rst, entry on the model's line step). The row model_agreement judges the load step alone, and the line figures above gate nothing. The long line and load trains on the model, outside CI, are in doc/trains.rst.
 
 The model starts from its operating point. It does not contain the soft start, the bias and wake-up timing or the quiescent current, and its parameters hold at the VIN of the corner where they were fitted. A model card is used in ngspice as
 

@@ -339,4 +339,4 @@ Model line step at 20 mA
 
 At 20 mA the fitted model gives 2.2 to 2.6 times less dip than the transistors after VIN falls from 3.6 to 1.5 V in 1 us, with 3.48 mV against 8.88 mV at 0.1 ohm and 4.10 mV against 10.72 mV at 1 ohm at typical, and 3.33 mV against 7.23 mV and 3.95 mV against 9.54 mV at fast_hot. At slow_cold the model's rise after VIN rises is 8.29 and 9.83 mV against 4.50 and 4.33 mV. At 0.1 mA the two agree within 1.7 mV (signoff sim linestep at the three corners, against scratch runs of the same stimulus on the model fitted by make trains, not kept in the project). The model's gate capacitance refers to VIN and VOUT only, so its gate follows a falling VIN at once, while the transistors' gate also sees the amplifier's output devices. Whether that is the cause was not checked. With that fit the line deviations of the trains were good to about a factor of 2.6 at heavy load.
 
-Two changes followed. The pass device's fit now also takes two sweeps of VIN from 1.4 to 3.7 V under a held source-gate voltage (the 1 mA and 20 mA levels), as a line step moves it, and the reverse charge has a drain factor of its own, which softens the knee into saturation. At typical the transistors' current at the 20 mA level falls 2.44 mA from 2.4 V to 0.3 V across the pass, which the first fit gave as 1.20 mA and the new one as 2.41 mA (scratch fits on the pass deck's data at typical, not kept). The model bench now runs the line step at 20 mA and 1 ohm on both and prints it. The dip after VIN falls is still 4.88 mV against 10.72 mV at typical, 4.43 mV against 9.54 mV at fast_hot and 7.98 mV against 10.40 mV at slow_cold (make trains at commit 7d06717, its model bench). The transistors' pass gate lags VIN by 68 mV during the fall at typical and the model's by 20 mV. A small-signal run of the amplifier alone, with its gate held at the 20 mA level, showed a coupling from VIN to its output of 0.13 pF at 10 kHz rising to about 1 pF near 1 MHz (scratch run, not kept), which the model does not carry. The cause was not settled. The line step gates nothing, and the model's line figures stay low by up to a factor of 2.2 at heavy load.
+Two changes followed. The pass device's fit now also takes two sweeps of VIN from 1.4 to 3.7 V under a held source-gate voltage (the 1 mA and 20 mA levels), as a line step moves it, and the reverse charge has a drain factor of its own, which softens the knee into saturation. At typical the transistors' current at the 20 mA level falls 2.44 mA from 2.4 V to 0.3 V across the pass, which the first fit gave as 1.20 mA and the new one as 2.41 mA (scratch fits on the pass deck's data at typical, not kept). The model bench now runs the line step at 20 mA and 1 ohm on both and prints it. The dip after VIN falls is still 4.88 mV against 10.72 mV at typical, 4.43 mV against 9.54 mV at fast_hot and 7.98 mV against 10.40 mV at slow_cold (make trains at commit 7d06717, its model bench). The transistors' pass gate lags VIN by 68 mV during the fall at typical and the model's by 20 mV. Ammeters in the gate wire of a scratch copy of the top level, on the transistor line step at typical (not kept), show the cause. While VIN falls, the amplifier's PMOS mirror node falls about 0.19 V behind it (mirror source-gate voltage 0.80 V before the edge, 0.61 V at its end), so the output stage stops answering fb: with fb 4.6 mV low at the end of the edge the amplifier gives +0.14 uA into the gate where its transconductance asks for -3.6 uA, and the gate is left to the Miller and wiring charge. The model's amplifier keeps its transconductance through the edge and pulls the gate down at once. A small-signal run of the amplifier alone shows nothing of this (a coupling from VIN of 0.13 pF at 10 kHz rising to about 1 pF near 1 MHz), because the collapse is large-signal. The model carries no mirror node, so the line step gates nothing, and the model's line figures stay low by up to a factor of 2.2 at heavy load.

@@ -168,7 +168,7 @@ The model bench runs the model and the transistors through the load step that mo
      - 16.23 mV, 15.62 mV
      - 9.54 mV, 4.43 mV
 
-The load step agrees within 4 %. The line step does not: the transistors' worst point is the dip after VIN falls, which the model gives 2.2 times too small at typical and fast_hot and 1.3 times too small at slow_cold. During the 1 us fall of VIN the transistors' pass gate lags VIN by up to 68 mV at typical, and the model's by 20 mV (the pass source-gate voltage in line_transistors.dat and line_model.dat of the model bench at typical, from a signoff sim model run on the same commit). The line deviations of the trains are therefore low by up to a factor of 2.2 at heavy load. The transistors' own line-step bench reads 10.72 mV at most, far below the 80 mV limit.
+The load step agrees within 4 %. The line step does not: the transistors' worst point is the dip after VIN falls, which the model gives 2.2 times too small at typical and fast_hot and 1.3 times too small at slow_cold. During the 1 us fall of VIN the transistors' pass gate lags VIN by up to 68 mV at typical, and the model's by 20 mV (the pass source-gate voltage in line_transistors.dat and line_model.dat of the model bench at typical, from a signoff sim model run on the same commit), because the amplifier's mirror node lags VIN and its output stops answering fb for the length of the edge, which the model does not carry (doc/failures.rst). The line deviations of the trains are therefore low by up to a factor of 2.2 at heavy load. The transistors' own line-step bench reads 10.72 mV at most, far below the 80 mV limit.
 
 Open
 ----
