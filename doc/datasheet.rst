@@ -109,7 +109,7 @@ The row model_agreement compares the behavioural model with the transistors (see
 Plots
 -----
 
-The plots are drawn by doc/plot_datasheet.py from the data files that the benches write into the signoff run folders, and each names its run under the axes. ``make datasheet`` redraws them, together with the tables above, after ``make test`` has left a signoff run in build/signoff/weitrak. It also reruns the PSRR bench at the three corners (signoff sim psrr, into build/datasheet/psrr) for the curves of supply rejection. DATASHEET_RUN sets the words that name the signoff run. The committed pictures and tables come from the signoff run of the clean-clone CI run on commit 0a2ead1 and from a signoff sim psrr run on the same circuits.
+The plots are drawn by doc/plot_datasheet.py from the data files that the benches write into the signoff run folders, and each names its run under the axes. ``make datasheet`` redraws them, together with the tables above, after ``make test`` has left a signoff run in build/signoff/weitrak. It also reruns the PSRR bench at the three corners (signoff sim psrr, into build/datasheet/psrr) for the curves of supply rejection. DATASHEET_RUN sets the words that name the signoff run. The committed pictures and tables come from the signoff run of the clean-clone CI run on commit a93ae6d and from a signoff sim psrr run on the same circuits.
 
 Load step
 ~~~~~~~~~
@@ -164,7 +164,7 @@ Rf sets Rz at light load. Above about 1 mA Mz's conductance takes over, and Rz f
 Layout
 ------
 
-weitrak_amplifier and weitrak_zero are drawn by script from the kit's PCells. The other five cells are schematics. The figures below come from each drawn cell's own configuration in the clean-clone CI run on 0a2ead1, which passed DRC with the latch-up rules, LVS and extraction.
+weitrak_amplifier and weitrak_zero are drawn by script from the kit's PCells. The other five cells are schematics. The figures below come from each drawn cell's own configuration in the clean-clone CI run on a93ae6d, which passed DRC with the latch-up rules, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ The specification asks for no clocked logic. The only logic in the macro is the 
 
 While run is low, the pull-up in weitrak_pass holds the pass gate at VIN and the soft-start ramp follows the output, so a late reference or a restart begins the ramp from the level VOUT has. The thresholds are the enable_trip, supply_valid, reference_valid and ready_threshold rows above.
 
-The planted fault tests/faults/run_without_vin_valid.patch feeds en_on to the two gate inputs that take vin_ok, so run no longer waits for VIN-valid. ``signoff run`` applies it and reruns the row run_below_valid_supply, which must then fail. In the clean-clone CI run on 0a2ead1 it did, with run reaching 100 % of VIN at VIN 1.25 V (fast_hot, -40 C).
+The planted fault tests/faults/run_without_vin_valid.patch feeds en_on to the two gate inputs that take vin_ok, so run no longer waits for VIN-valid. ``signoff run`` applies it and reruns the row run_below_valid_supply, which must then fail. In the clean-clone CI run on a93ae6d it did, with run reaching 100 % of VIN at VIN 1.25 V (fast_hot, -40 C). The same run caught the pass device ten times too wide with a gate capacitance of 65.1 to 66.1 pF against at most 11 pF.
 
 Behavioural model
 -----------------

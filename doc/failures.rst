@@ -322,7 +322,7 @@ Two garbled inputs were still accepted at first. An Rz table in reversed order w
 Model operating point with VOUT near 20 V
 -----------------------------------------
 
-A test deck with three model instances at 3.3 V and 1.5 V (tests/cases/model_closed_form.sp) settled with VOUT at 19.95 to 19.98 V on the instance loaded by 1 kohm, with the pass at lambda 0.06, both without a VOUT guess and with a guess of 1.2 V (scratch runs, not kept in the project). The pass channel's factor 1 + lambda vsd / (1 + forward / lambda_charge) turns negative once vsd falls below about -1/lambda, 17 V below VIN, and the channel then drives current into a VOUT above VIN. The same expression is in the fit's channel current, where a grid down to vsd = -20 V shows it (pytest tests/test_model.py, an expected failure). With a guess of 1.3 V the deck reached 1.3014 V, and with lambda 0.01 and no guess 1.3013 V. The fitted lambda is 0.10 to 0.16 per volt (signoff sim model at the three corners), which moves the turn to 6 to 10 V below VIN. Fix: the factor takes |vsd| rounded over 10 mV, in the model and in the fit alike, so the channel carries current only from the higher of VIN and VOUT to the lower. The test deck runs at lambda 0.12 and settles at its closed form, and a grid down to vsd = -20 V finds no current against the channel's voltage (pytest tests/test_model.py).
+A test deck with three model instances at 3.3 V and 1.5 V (tests/cases/model_closed_form.sp) settled with VOUT at 19.95 to 19.98 V on the instance loaded by 1 kohm, with the pass at lambda 0.06, both without a VOUT guess and with a guess of 1.2 V (scratch runs, not kept in the project). The pass channel's factor 1 + lambda vsd / (1 + forward / lambda_charge) turns negative once vsd falls below about -1/lambda, 17 V below VIN, and the channel then drives current into a VOUT above VIN. The same expression is in the fit's channel current, where a grid down to vsd = -20 V showed it (pytest tests/test_model.py, then an expected failure). With a guess of 1.3 V the deck reached 1.3014 V, and with lambda 0.01 and no guess 1.3013 V. The fitted lambda is 0.10 to 0.16 per volt (signoff sim model at the three corners), which moves the turn to 6 to 10 V below VIN. Fix: the factor takes the magnitude of vsd, rounded over 10 mV, in the model and in the fit alike, so the channel carries current only from the higher of VIN and VOUT to the lower. The test deck runs at lambda 0.12 and settles at its closed form, and a grid down to vsd = -20 V finds no current against the channel's voltage (pytest tests/test_model.py).
 
 Train steps shorter than the light-load recovery
 ------------------------------------------------

@@ -29,6 +29,12 @@ FIGURES = ("table", "loadstep", "linestep", "startup", "loop_gain", "psrr", "zer
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 LOAD_COLOURS = ("tab:green", "tab:blue", "tab:red")
 ZERO_LOAD_HEADER = ["load_a", "rz_ohm", "zero_vsg_v"]
+# the model bench's rows: one compares the model with the whole regulator, two read its pass deck
+ROW_SOURCES = {
+    "model_agreement": "model against the transistors, extracted amplifier and zero, other cells schematic",
+    "pass_headroom": "schematic of weitrak_pass",
+    "pass_gate_capacitance": "schematic of weitrak_pass",
+}
 
 
 class InputError(Exception):
@@ -428,8 +434,9 @@ def write_table(project, spec, label, output):
                 low, high = number(typical[0]), number(typical[-1])
                 typical_text = low if low == high else f"{low} to {high}"
             about = row["about"] + (" (stretch, gates nothing)" if row.get("stretch") else "")
+            source = ROW_SOURCES.get(name, found[row["figure"].split(".")[0]])
             cells = (name, about, limit_text(row), number(min(every)), typical_text, number(max(every)),
-                     row.get("unit", ""), found[row["figure"].split(".")[0]])
+                     row.get("unit", ""), source)
             lines += [f"   {'*' if index == 0 else ' '} -{' ' + cell_text(cell) if cell else ''}"
                       for index, cell in enumerate(cells)]
         lines.append("")

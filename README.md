@@ -46,7 +46,7 @@ The leaf cells are drawn by hand in xschem. Netlists are built from the schemati
 
 ## Results
 
-Every figure below comes from the signoff run in `.ci/run` on a clean clone of 2026-12-25 (`signoff run signoff/weitrak.toml`, signoff 1.6c). weitrak_amplifier and weitrak_zero are simulated from their extracted layout (parasitic capacitance), and the other five cells from their schematic netlists, in ngspice with the kit's corner models. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss, res and cap wcs, -40 C) and fast_hot (ff, res and cap bcs, 85 C), each with the VIN, load, ESR and temperature points that its row lists. The run ends in SIGNOFF OPEN, and the CI run took 897 s.
+Every figure below comes from the signoff run in `.ci/run` on a clean clone of commit a93ae6d (`signoff run signoff/weitrak.toml`, signoff 1.6c). Each row is simulated on the transistors in ngspice with the kit's corner models, weitrak_amplifier and weitrak_zero as their extracted layout (parasitic capacitance) and the other five cells as their schematic netlists, with three exceptions: model_agreement compares the behavioural model with those transistors, and pass_headroom and pass_gate_capacitance read the schematic of weitrak_pass in the model bench. [doc/datasheet.rst](doc/datasheet.rst) gives every row with its least, typical and greatest value and its source. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss, res and cap wcs, -40 C) and fast_hot (ff, res and cap bcs, 85 C), each with the VIN, load, ESR and temperature points that its row lists. The run ends in SIGNOFF PASS, and the CI run took 1197 s.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -64,7 +64,7 @@ Every figure below comes from the signoff run in `.ci/run` on a clean clone of 2
 | shutdown_current, EN at 0.4 V | at most 2 uA | 0.100 uA | fast_hot, 85 C, 3.6 V |
 | ground_current, 0.1 mA | at most 100 uA | 86.0 uA | typical |
 | psrr_10k, 10 mA | at least 40 dB | 54.4 dB | slow_cold |
-| model_agreement | at most 15 % | not measured | the model is not built yet |
+| model_agreement, model against transistors, undershoot of the 1 to 20 mA step | at most 15 % | 3.77 % | fast_hot, 0.1 ohm |
 
 The project's own rows guard the repairs of the design review, the wake-up sequence and the benches themselves. Their worst figures in the same run:
 
@@ -91,11 +91,13 @@ The project's own rows guard the repairs of the design review, the wake-up seque
 | restart_inrush, EN low for 1 to 100 us | at most 60 mA | 45.9 mA | fast_hot, 1.5 V |
 | restart_overshoot and restart_recovery | at most 1.23 V, at least 1.176 V | 1.2009 V, 1.1986 V | fast_hot 3.6 V, slow_cold 1.5 V |
 | enable_off_delay, EN falling to run low | at most 5 us | 0.889 us | fast_hot, 3.6 V |
+| pass_headroom, source-drain voltage for 33 mA with the gate at ground | at most 300 mV | 125.9 mV | slow_cold, 1.5 V |
+| pass_gate_capacitance, largest over 0.1 to 20 mA | at most 11 pF | 7.96 pF | slow_cold |
 | regulation_hold, stability, load-step and line-step operating points | 1.176 to 1.224 V, at most 2 mV of drift | 1.1992 to 1.2009 V, 0.011 mV | fast_hot |
 
 The ground current is judged at the typical corner only, as the specification states it. At fast_hot, where the PTAT bias is highest, the quiescent bench gives 122.1 uA (signoff sim quiescent, fast_hot).
 
-What is not met or not built stands in signoff/pending, which CI prints: the behavioural model and its bench, the second circuit fault, and the ramp clamp at one crossing corner (0.9107 V against 0.9 V at slow_devices_fast_passives, 85 C and 3.6 V). The crossings are recorded in doc/crossings.rst.
+What is not met stands in signoff/pending, which CI prints: the ramp clamp at one crossing corner (0.9107 V against 0.9 V at slow_devices_fast_passives, 85 C and 3.6 V), which no configuration in signoff/ runs. The crossings are recorded in doc/crossings.rst.
 
 ## Layout
 
