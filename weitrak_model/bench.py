@@ -103,11 +103,11 @@ def characterise(folder, vin, temperature):
     for level in ("light", "heavy"):
         line = read_table(folder / f"pass_line_{level}.dat", ("source_drain", "source_gate", "pass_current"))
         lines.append((line["source_drain"], line["source_gate"], line["pass_current"]))
+    vsg_points = vin - points[:, 0]
     (specific_current, threshold, slope_factor, lambda_, lambda_charge, drain_resistance,
      drain_factor), pass_error = fit.fit_pass(
         (gate["source_gate"], gate["pass_current"]), (drain["source_drain"], drain["pass_current"]),
-        (vin - points[:, 0], points[:, 1], points[:, 2]), vin - 1.2, vin, thermal, lines)
-    vsg_points = vin - points[:, 0]
+        (vsg_points, points[:, 1], points[:, 2]), vin - 1.2, vin, thermal, lines)
     miller = points[:, 4].mean()
     overlap, channel, capacitance_error = fit.fit_gate_capacitance(
         vsg_points, points[:, 3] - points[:, 4], threshold, slope_factor, thermal)
@@ -198,6 +198,13 @@ def write_parameters(folder, parameters):
             table.write(f"{name},{value:.6g}\n")
 
 
+def relative_error(model, transistors, what):
+    """The model's figure against the transistors' in percent; the transistors must show the effect."""
+    if transistors <= 0:
+        raise MeasureError(f"the transistors show no {what} ({transistors:.4g} mV)")
+    return 100 * abs(model - transistors) / transistors
+
+
 def compare(folder):
     figures = {}
     steps = {}
@@ -207,12 +214,8 @@ def compare(folder):
         steps[source] = loadstep.measure(path, STEP_UP, STEP_DOWN, STEP_STOP)
         figures[f"{source}_undershoot_mv"] = steps[source]["undershoot_mv"]
         figures[f"{source}_overshoot_mv"] = steps[source]["overshoot_mv"]
-    reference = steps["transistors"]["undershoot_mv"]
-    if reference <= 0:
-        raise MeasureError(f"the transistors show no undershoot ({reference:.4g} mV)")
-    figures["undershoot_error_pct"] = 100 * abs(steps["model"]["undershoot_mv"] - reference) / reference
-    figures["overshoot_error_pct"] = (100 * abs(steps["model"]["overshoot_mv"] - steps["transistors"]["overshoot_mv"])
-                                      / steps["transistors"]["overshoot_mv"])
+    for figure, what in (("undershoot_mv", "undershoot"), ("overshoot_mv", "overshoot")):
+        figures[f"{what}_error_pct"] = relative_error(steps["model"][figure], steps["transistors"][figure], what)
 
     # the line step that the trains repeat, printed beside the load step and gating nothing
     lines = {}
@@ -220,10 +223,9 @@ def compare(folder):
         simulate(folder, f"line_{source}.sp")
         lines[source] = linestep.measure(folder / f"line_{source}.dat", LINE_UP, LINE_DOWN, LINE_STOP)
         figures[f"{source}_line_deviation_mv"] = lines[source]["deviation_mv"]
-    reference = lines["transistors"]["deviation_mv"]
-    if reference <= 0:
-        raise MeasureError(f"the transistors show no line-step deviation ({reference:.4g} mV)")
-    figures["line_deviation_error_pct"] = 100 * abs(lines["model"]["deviation_mv"] - reference) / reference
+    figures["line_deviation_error_pct"] = relative_error(lines["model"]["deviation_mv"],
+                                                         lines["transistors"]["deviation_mv"],
+                                                         "line-step deviation")
     return figures
 
 
