@@ -29,8 +29,10 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym
 # drawn cells, one KLayout script each
 gds: $(LAYOUTS)
 
+# the kit's PCell library writes a fixed file in the temporary folder, so each build gets its own
 build/gds/%.gds: layout/%.py
-	$(PYTHON_EXE) $<
+	@mkdir -p build/gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) $< ; status=$$?; rm -rf $$tmp; exit $$status
 	@test -s $@ || { echo "no layout for $*"; exit 1; }
 
 # behavioural model, compiled for ngspice
@@ -44,7 +46,7 @@ build/model/weitrak.osdi: model/weitrak.va
 rules: gds
 	$(PYTHON) -m weitrak_rules $(LAYOUTS)
 
-typical: netlists model
+typical: netlists gds model
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/weitrak.toml $$bench --corner typical --samples 0 \
