@@ -37,6 +37,19 @@ save v(vout) v(vin)
 op
 let vout_op_v = v(vout)
 echo "vout_op_v = $&vout_op_v"
+set vout_op = "$&vout_op_v"
+
+* hold check: the small-signal run is valid only where the operating point stays put
+tran 0.2u 100u
+meas tran vout_low min v(vout) from=1u to=100u
+meas tran vout_high max v(vout) from=1u to=100u
+let drift = abs(vout_high - $vout_op)
+if abs(vout_low - $vout_op) > drift
+  let drift = abs(vout_low - $vout_op)
+end
+let op_drift_mv = 1000*drift
+echo "op_drift_mv = $&op_drift_mv"
+
 ac dec 20 100 10meg
 let rejection = -db(v(vout)/v(vin))
 meas ac psrr_10k_db find rejection at=10k

@@ -60,6 +60,18 @@ echo "vout_op_v = $&vout_op_v"
 echo "chain_vsg_v = $&chain_vsg_v"
 echo "sink_vd_v = $&sink_vd_v"
 echo "cascode_vds_v = $&cascode_vds_v"
+set vout_op = "$&vout_op_v"
+
+* hold check: the small-signal runs are valid only where the operating point stays put
+tran 0.2u 100u
+meas tran vout_low min v(vout) from=1u to=100u
+meas tran vout_high max v(vout) from=1u to=100u
+let drift = abs(vout_high - $vout_op)
+if abs(vout_low - $vout_op) > drift
+  let drift = abs(vout_low - $vout_op)
+end
+let op_drift_mv = 1000*drift
+echo "op_drift_mv = $&op_drift_mv"
 
 * Tian: voltage injection, then current injection
 alter vprobe acmag=1

@@ -82,7 +82,13 @@ def write_table(path, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_measure(folder, *arguments):
+# the simulator's log as a deck leaves it when Newton found every operating point
+PLAIN_LOG = "Note: No compatibility mode selected!\n\nNo. of Data Rows : 1\n"
+
+
+def run_measure(folder, *arguments, log=PLAIN_LOG):
+    if log is not None and not (Path(folder) / "run.log").exists():
+        (Path(folder) / "run.log").write_text(log)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run(
         [sys.executable, "-m", "weitrak_measure", *arguments],

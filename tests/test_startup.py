@@ -52,7 +52,8 @@ def test_rc_settling(tmp_path, measure):
     assert results["vout_final_v"] == pytest.approx(1.2, abs=1e-5)
     assert results["iin_peak_ma"] == pytest.approx(30, abs=1e-6)
     assert results["vout_peak_v"] == pytest.approx(1.2, abs=1e-5)
-    assert set(results) == {"vout_final_v", "settle_us", "iin_peak_ma", "vout_peak_v"}
+    assert set(results) == {"vout_final_v", "settle_us", "iin_peak_ma", "vout_peak_v", "fallback_ops"}
+    assert results["fallback_ops"] == 0
 
 
 def test_settling_counts_the_last_entry(tmp_path, measure):

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import MeasureError, linestep, loadstep, report, stability, startup, tracking
+from . import MeasureError, fallback, linestep, loadstep, report, stability, startup, tracking
 
 
 def parse_arguments(arguments):
@@ -24,6 +24,7 @@ def parse_arguments(arguments):
         edges.add_argument("--stop", type=float, required=True, help="stop time of the transient, s")
     start = commands.add_parser("startup", help="start-up figures from startup_<case>.dat")
     start.add_argument("--cases", required=True, help="comma-separated CASE=STOP pairs, STOP in s")
+    commands.add_parser("fallback", help="only the count of operating points from the transient fallback")
     return parser.parse_args(arguments)
 
 
@@ -41,8 +42,11 @@ def run(arguments):
         results = tracking.measure(folder, arguments.up, arguments.down, arguments.stop)
     elif arguments.command == "linestep":
         results = linestep.measure(os.path.join(folder, "linestep.dat"), arguments.up, arguments.down, arguments.stop)
-    else:
+    elif arguments.command == "startup":
         results = startup.measure(folder, startup.parse_cases(arguments.cases))
+    else:
+        results = {}
+    results.update(fallback.count(os.path.join(folder, "run.log")))
     return results
 
 
