@@ -64,7 +64,7 @@ test: netlists gds model rules
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
 # every run is kept, and the target fails if any row misses or any run gives no value
-CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_cold_high_supply \
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_cold_high_supply fast_cold_slow_passives \
                     fast_devices_slow_passives slow_devices_fast_passives
 CROSSING_BENCHES := regulation stability loadstep amplifier tracking bias wakeup enable restart shutdown
 crossings: netlists

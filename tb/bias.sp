@@ -31,7 +31,7 @@ rload vout 0 60
 .nodeset v(xbias.ready_b)={vdd} v(xbias.nbias)=0 v(vout)=0 v(fb)=0
 
 .control
-save i(vmeter) v(en) v(ready) v(run) v(vin) v(xbias.degenerate)
+save i(vmeter) v(en) v(ready) v(run) v(vin) v(xbias.degenerate) v(xbias.start_drive) v(xbias.nbias)
 tran 0.02u 80u 0 0.1u
 let ibias = i(vmeter)
 meas tran ibias_final avg ibias from=70u to=80u
@@ -53,5 +53,11 @@ let ready_amplifier_fraction = ibias_ready/ibias_final
 echo "ready_amplifier_fraction = $&ready_amplifier_fraction"
 echo "ready_fraction = $&ready_fraction"
 echo "ibias_ua = $&ibias_ua"
+
+* the injector's follower must be off once the core runs
+meas tran start_drive_v avg v(xbias.start_drive) from=70u to=80u
+meas tran nbias_v avg v(xbias.nbias) from=70u to=80u
+let start_margin_v = nbias_v - start_drive_v
+echo "start_margin_v = $&start_margin_v"
 .endc
 .end
