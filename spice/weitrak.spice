@@ -4,8 +4,10 @@
 .subckt weitrak_core VIN VOUT GND EN VREF fb_divider fb_amplifier
 xenable VIN EN VREF ready en_on en_off run run_b ibias_enable GND weitrak_enable
 xbias VIN en_on en_off ready ibias_amp ibias_ss ibias_enable GND weitrak_bias
-xsoftstart VIN ibias_ss en_on en_off run run_b VOUT ss GND weitrak_softstart
-xamplifier VIN VREF ss fb_amplifier ibias_amp en_on gate GND weitrak_amplifier
+xsoftstart VIN ibias_ss en_on en_off run run_b VOUT VREF limiting ss reference GND weitrak_softstart
+xamplifier VIN reference fb_amplifier ibias_amp en_on gate GND weitrak_amplifier
+* limiting is left to the current limit; until that cell drives it, this device holds it low
+xlimiting_tie limiting VIN GND GND sg13_hv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xzero VIN gate GND weitrak_zero
 xpass VIN gate run VOUT GND weitrak_pass
 xdivider VOUT fb_divider GND weitrak_divider

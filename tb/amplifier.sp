@@ -11,12 +11,12 @@ rreference reference_source vref 10k
 * the wake-up cells and bias as in the regulator
 xenable vin en vref ready en_on en_off run run_b ibias_enable 0 weitrak_enable
 xbias vin en_on en_off ready ibias_amp ibias_ss ibias_enable 0 weitrak_bias
-xsoftstart vin ibias_ss en_on en_off run run_b pass_out ss 0 weitrak_softstart
+xsoftstart vin ibias_ss en_on en_off run run_b pass_out vref 0 ss reference 0 weitrak_softstart
 
 * fb from a 1.2 V source through the divider itself, so it sees the divider's impedance
 vdrive drive 0 dc 1.2 ac 1
 xdivider drive fb 0 weitrak_divider
-xamplifier vin vref ss fb ibias_amp en_on gate 0 weitrak_amplifier
+xamplifier vin reference fb ibias_amp en_on gate 0 weitrak_amplifier
 
 * next stage on the gate, the pass output held at 1.2 V
 xzero vin gate 0 weitrak_zero

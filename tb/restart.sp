@@ -45,11 +45,12 @@ echo "off_delay_us = $&off_delay_us"
 set iin_worst = 0
 set vout_worst = 0
 set settled_worst = 2
+set dip_worst = -1
 
-* EN low for 1, 10, 30 and 100 us at 20 mA and at 0.1 mA; each restart runs 170 us past EN rising.
+* EN low for 1, 5, 20 and 100 us at 20 mA and at 0.1 mA; each restart runs 170 us past EN rising.
 * Steps stay at or under 100 ns, since longer ones stalled Newton at the wake-up edges.
 foreach load 60 12k
-  foreach off 1u 10u 30u 100u
+  foreach off 1u 5u 20u 100u
     alterparam rload=$load
     alterparam off_time=$off
     reset
@@ -64,6 +65,23 @@ foreach load 60 12k
     meas tran iin_peak max iin from=$restart_time to=$stop_time
     meas tran vout_peak max v(vout) from=$restart_time to=$stop_time
     meas tran vout_settled avg v(vout) from=$settle_from to=$stop_time
+
+    * dip from VOUT at run's rise; where run never fell, from VOUT as EN falls
+    let run_share = v(xdut.xcore.run)/v(vin)
+    meas tran run_lowest min run_share from=10u to=$restart_time
+    if run_lowest < 0.5
+      meas tran run_back when run_share=0.5 rise=1 from=10u
+    else
+      meas tran run_back when v(en)=0.75 fall=1
+    end
+    meas tran vout_at_run find v(vout) at=run_back
+    meas tran vout_after_run min v(vout) from=run_back to=$stop_time
+    let dip = vout_at_run - vout_after_run
+    let dip_high = $dip_worst
+    if dip > dip_high
+      let dip_high = dip
+    end
+    set dip_worst = "$&dip_high"
     let iin_high = $iin_worst
     if iin_peak > iin_high
       let iin_high = iin_peak
@@ -87,5 +105,7 @@ echo "restart_iin_peak_ma = $&restart_iin_peak_ma"
 echo "restart_vout_peak_v = $&restart_vout_peak_v"
 let restart_vout_settled_v = $settled_worst
 echo "restart_vout_settled_v = $&restart_vout_settled_v"
+let restart_dip_mv = 1000*$dip_worst
+echo "restart_dip_mv = $&restart_dip_mv"
 .endc
 .end
