@@ -29,6 +29,9 @@ rload vout 0 {rload}
 .nodeset v(xdut.xcore.ibias_ss)={vdd-0.85}
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={vdd-0.85}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
+* the reference handed to VREF, as after a completed ramp
+.nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.select_ss)=0
+.nodeset v(xdut.xcore.xsoftstart.select_reference)={vdd} v(xdut.xcore.xsoftstart.compare_output)=0.8
 
 .control
 save v(vout) i(vsupply) v(en) v(vin) v(xdut.xcore.run)
