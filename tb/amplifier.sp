@@ -37,6 +37,10 @@ chold hold 0 1
 .nodeset v(xenable.vin_low)=0 v(xenable.vref_low)=0 v(xbias.ready_b)=0
 .nodeset v(ibias_enable)={vdd-0.85} v(ibias_amp)={vdd-0.9} v(ibias_ss)={vdd-0.85}
 .nodeset v(xamplifier.common_source)=0.9 v(xamplifier.mirror)={vdd-0.85}
+* the reference handed over to VREF after the ramp; the comparator's diode guess is needed, since
+* Newton stalled without it and the fallback left the regulator at its start
+.nodeset v(reference)=0.5 v(xsoftstart.select_reference)={vdd} v(xsoftstart.select_ss)=0
+.nodeset v(xsoftstart.below)=0 v(xsoftstart.compare_drain_ss)=0.65
 
 .control
 save v(fb) v(gate) i(vammeter) v(ss) v(run)

@@ -29,11 +29,15 @@ rload vout 0 {rload}
 .nodeset v(xdut.xcore.ibias_ss)={vdd-0.85}
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={vdd-0.85}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
-* the reference handed to VREF, as after a completed ramp
-.nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.select_ss)=0
-.nodeset v(xdut.xcore.xsoftstart.select_reference)={vdd} v(xdut.xcore.xsoftstart.compare_output)=0.8
+* the reference handed over to VREF after the ramp; the comparator's diode guess is needed, since
+* Newton stalled without it and the fallback left the regulator at its start
+.nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.select_reference)={vdd} v(xdut.xcore.xsoftstart.select_ss)=0
+.nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
 
 .control
+* where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of
+* power-up, long enough for the soft start to finish at every corner, so the regulating state is reached
+optran 1 1 1 100n 400u 0
 save v(vout) i(vsupply) v(en) v(vin) v(xdut.xcore.run)
 * turn-off delay from EN falling through 0.75 V to run falling, EN low for 20 us at 20 mA
 alterparam off_time=20u
@@ -49,6 +53,8 @@ set iin_worst = 0
 set vout_worst = 0
 set settled_worst = 2
 set dip_worst = -1
+set before_low = 2
+set before_high = 0
 
 * EN low for 1, 5, 20 and 100 us at 20 mA and at 0.1 mA; each restart runs 170 us past EN rising.
 * Steps stay at or under 100 ns, since longer ones stalled Newton at the wake-up edges.
@@ -65,6 +71,18 @@ foreach load 60 12k
     set settle_from = "$&settle_from"
     tran 0.05u $stop_time 0 0.1u
     let iin = -i(vsupply)
+    meas tran before_min min v(vout) from=1u to=10u
+    meas tran before_max max v(vout) from=1u to=10u
+    let low = $before_low
+    if before_min < low
+      let low = before_min
+    end
+    let high = $before_high
+    if before_max > high
+      let high = before_max
+    end
+    set before_low = "$&low"
+    set before_high = "$&high"
     meas tran iin_peak max iin from=$restart_time to=$stop_time
     meas tran vout_peak max v(vout) from=$restart_time to=$stop_time
     meas tran vout_settled avg v(vout) from=$settle_from to=$stop_time
@@ -108,6 +126,11 @@ echo "restart_iin_peak_ma = $&restart_iin_peak_ma"
 echo "restart_vout_peak_v = $&restart_vout_peak_v"
 let restart_vout_settled_v = $settled_worst
 echo "restart_vout_settled_v = $&restart_vout_settled_v"
+* each case must start from regulation, or its restart is a start-up
+let restart_before_low_v = $before_low
+let restart_before_high_v = $before_high
+echo "restart_before_low_v = $&restart_before_low_v"
+echo "restart_before_high_v = $&restart_before_high_v"
 let restart_dip_mv = 1000*$dip_worst
 echo "restart_dip_mv = $&restart_dip_mv"
 .endc

@@ -28,6 +28,10 @@ iprobe 0 xdut.xcore.xzero.zero dc 0 ac 1
 .nodeset v(xdut.xcore.ibias_ss)={supply-0.85}
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={supply-0.85}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
+* the reference handed over to VREF after the ramp; the comparator's diode guess is needed, since
+* Newton stalled without it and the fallback left the regulator at its start
+.nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.select_reference)={supply} v(xdut.xcore.xsoftstart.select_ss)=0
+.nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
 
 .control
 optran 1 1 1 100n 400u 0
