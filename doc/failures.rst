@@ -340,3 +340,32 @@ Model line step at 20 mA
 At 20 mA the fitted model gives 2.2 to 2.6 times less dip than the transistors after VIN falls from 3.6 to 1.5 V in 1 us, with 3.48 mV against 8.88 mV at 0.1 ohm and 4.10 mV against 10.72 mV at 1 ohm at typical, and 3.33 mV against 7.23 mV and 3.95 mV against 9.54 mV at fast_hot. At slow_cold the model's rise after VIN rises is 8.29 and 9.83 mV against 4.50 and 4.33 mV. At 0.1 mA the two agree within 1.7 mV (signoff sim linestep at the three corners, against scratch runs of the same stimulus on the model fitted by make trains, not kept in the project). The model's gate capacitance refers to VIN and VOUT only, so its gate follows a falling VIN at once, while the transistors' gate also sees the amplifier's output devices. Whether that is the cause was not checked. With that fit the line deviations of the trains were good to about a factor of 2.6 at heavy load.
 
 Two changes followed. The pass device's fit now also takes two sweeps of VIN from 1.4 to 3.7 V under a held source-gate voltage (the 1 mA and 20 mA levels), as a line step moves it, and the reverse charge has a drain factor of its own, which softens the knee into saturation. At typical the transistors' current at the 20 mA level falls 2.44 mA from 2.4 V to 0.3 V across the pass, which the first fit gave as 1.20 mA and the new one as 2.41 mA (scratch fits on the pass deck's data at typical, not kept). The model bench now runs the line step at 20 mA and 1 ohm on both and prints it. The dip after VIN falls is still 4.88 mV against 10.72 mV at typical, 4.43 mV against 9.54 mV at fast_hot and 7.98 mV against 10.40 mV at slow_cold (make trains at commit 7d06717, its model bench). The transistors' pass gate lags VIN by 68 mV during the fall at typical and the model's by 20 mV. Ammeters in the gate wire of a scratch copy of the top level, on the transistor line step at typical (not kept), show the cause. While VIN falls, the amplifier's PMOS mirror node falls about 0.19 V behind it (mirror source-gate voltage 0.80 V before the edge, 0.61 V at its end), so the output stage stops answering fb: with fb 4.6 mV low at the end of the edge the amplifier gives +0.14 uA into the gate where its transconductance asks for -3.6 uA, and the gate is left to the Miller and wiring charge. The model's amplifier keeps its transconductance through the edge and pulls the gate down at once. A small-signal run of the amplifier alone shows nothing of this (a coupling from VIN of 0.13 pF at 10 kHz rising to about 1 pF near 1 MHz), because the collapse is large-signal. The model carries no mirror node, so the line step gates nothing, and the model's line figures stay low by up to a factor of 2.2 at heavy load.
+Start-up limiter that slowed the bias start
+-------------------------------------------
+
+At ff, -40 C and 3.6 V with slow passives the bias start-up injector stayed on after the core had settled. Its source, a 0.5/100 um hv PMOS with VIN across it, carried more than the two core units of its limiter, so start_drive stood at 1.12 V, 0.57 V above nbias (signoff sim of crossings/weitrak_crossings.toml bias at fast_cold_slow_passives). Eight core units in the limiter held the follower off there, but at slow_cold and 1.5 V, where the injector carries least, they took its current while the core was still small, and bias_startup grew from 11.8 us to 26.3 us against 20 us (signoff sim bias, slow_cold). Fix: four core units. The follower's gate then sits 0.42 V or more below its source at every corner and crossing, and bias_startup is 16.6 us at slow_cold (the same runs).
+
+Sense mirror that followed VIN
+------------------------------
+
+The tracking zero's sense mirror (Msense_diode and Msink, 20/1 um) let the sink's current grow with its drain voltage, which follows VIN, so Rz at 1 mA fell 15.4 % from VIN 1.5 V to 3.6 V at slow_cold (signoff sim zerosupply on the design before the change). At 40/2 um the change was still 6.8 % (schematic runs). Fix: 40/4 um for both, 3.1 % at worst (signoff sim zerosupply at the three corners, extracted), with the drawn cell redrawn to match.
+
+Comparator too slow at the reference hand-over
+----------------------------------------------
+
+The first comparator that hands the amplifier's reference from ss to VREF had a 0.1 uA tail and tripped 5 to 7 mV after ss crossed VREF, so VOUT peaked at 1.2167 V at typical. A 0.5 uA tail and a 2:3 pair, which trips 11 to 17 mV before the crossing, fixed the timing, but switching the reference at once still left the loop's charging current running and VOUT above its target. Fix: VREF reaches the reference through 800 kohm of rppd into 1.5 pF, so the reference moves the last millivolts smoothly (scratch runs of the start-up deck, not kept).
+
+Reference jump when the current limit acts
+------------------------------------------
+
+With the reference handed to ss as soon as limiting rose, it jumped to ss at its 0.85 V clamp, and VOUT rose to 1.516 V in a scratch run that drove limiting at typical. The reference now follows the comparator alone, so it goes back to ss only once ss has followed fb below VREF.
+
+Tracking switch at VOUT
+-----------------------
+
+The soft-start's replica divider had its switch at the top, at VOUT, where an hv NMOS reaches up to about 18 kohm near 1.2 V and moved the replica's tap by several per cent. The switch now sits at the divider's foot, where a 20 um hv NMOS is about 100 ohm.
+
+Restart cases that began at zero
+--------------------------------
+
+After the reference selection was added, the restart bench's operating point failed Newton, gmin and source stepping, and ngspice's default 10 us transient fallback left VOUT at 0.015 V with the ramp at 0.05 V, so every restart case was in fact a start-up and the restart rows judged nothing (signoff sim restart, typical). The comparator's diode node had no guess. Taking the whole regulating solution from a 400 us fallback as nodesets and dropping them one at a time showed that this one node decides it. Fix: every bench that starts from regulation guesses the selection nodes and the comparator's diode (0.65 V), uses the 400 us fallback like the other benches, and the restart bench prints VOUT before EN falls, held between 1.176 V and 1.224 V by restart_operating_point and restart_operating_point_high.
