@@ -8,6 +8,7 @@ xsoftstart VIN ibias_ss en_on en_off run run_b VOUT ss GND weitrak_softstart
 xamplifier VIN VREF ss fb_amplifier ibias_amp en_on gate GND weitrak_amplifier
 xzero VIN gate GND weitrak_zero
 xpass VIN gate run VOUT GND weitrak_pass
+xlimit VIN gate ibias_amp en_on en_off limiting GND weitrak_limit
 xdivider VOUT fb_divider GND weitrak_divider
 .ends weitrak_core
 
