@@ -92,7 +92,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=Ndetect_load l=100u w=0.5u ng=1 m
 C {lab_pin.sym} 880 0 0 0 {name=l26 lab=en_on}
 C {lab_pin.sym} 920 0 0 1 {name=l27 lab=GND}
 C {lab_pin.sym} 920 30 0 1 {name=l28 lab=GND}
-T {long, a fraction of a microampere, so any excess wins} 780 60 0 0 0.15 0.15 {}
+T {long, 0.2 to 2 uA, under the excess copy} 780 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=Ndetect_off l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 0 0 0 {name=l29 lab=en_off}
 C {lab_pin.sym} 1020 0 0 1 {name=l30 lab=GND}
