@@ -12,7 +12,7 @@ rreference reference_source vref 10k
 * wake-up cells and bias as in the regulator
 xenable vin en vref ready en_on en_off run run_b ibias_enable 0 weitrak_enable
 xbias vin en_on en_off ready ibias_amp ibias_ss ibias_enable 0 weitrak_bias
-xsoftstart vin ibias_ss en_on en_off run run_b pass_out vref 0 ss reference 0 weitrak_softstart
+xsoftstart vin ibias_ss en_on en_off run run_b pass_out vref limiting ss reference 0 weitrak_softstart
 
 * fb from a 1.2 V source through the divider itself; vstep adds the transient's overdrive,
 * so that the wake-up latches keep the state of the operating point, which a fresh op at
@@ -25,6 +25,7 @@ xamplifier vin reference fb ibias_amp en_on gate 0 weitrak_amplifier
 * next stage on the gate, the pass output held at 1.2 V
 xzero vin gate 0 weitrak_zero
 xpass vin gate run pass_out 0 weitrak_pass
+xlimit vin gate ibias_amp en_on en_off limiting 0 weitrak_limit
 vpass_out pass_out 0 1.2
 
 * gate held through an ammeter; rhold is opened to leave the gate free
