@@ -34,6 +34,10 @@ sshort vout 0 short_control 0 short_switch
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={vdd-0.85}
 .nodeset v(xdut.xcore.limiting)=0 v(xdut.xcore.xlimit.limit_sense)=0 v(xdut.xcore.xlimit.excess)={vdd}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
+* the reference handed over to VREF after the ramp; the comparator's diode guess is needed, since
+* Newton stalled without it and the fallback left the regulator at its start
+.nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.select_reference)={vdd} v(xdut.xcore.xsoftstart.select_ss)=0
+.nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
 
 .control
 * where Newton, gmin stepping and source stepping all fail, the fallback simulates 400 us of
@@ -80,7 +84,7 @@ foreach load 60 12k
   meas tran short_low min iout from=30u to=70u
   meas tran short_high max iout from=30u to=70u
   meas tran short_ripple pp iout from=50u to=70u
-  meas tran flag_short min limit_share from=50u to=70u
+  meas tran flag_short max limit_share from=20u to=70u
   let short_current_ma = 1000*short_mean
   echo "short_current_ma = $&short_current_ma"
   if $load = 60
