@@ -188,6 +188,11 @@ C {lab_pin.sym} 1420 600 0 1 {name=l76 lab=VIN}
 C {lab_pin.sym} 1420 700 0 1 {name=l77 lab=GND}
 C {lab_pin.sym} 1420 730 0 1 {name=l78 lab=GND}
 T {minimum hv inverter} 1380 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1650 650 0 0 {name=Ckick model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1650 620 0 0 {name=l89 lab=track_b}
+C {lab_pin.sym} 1650 680 0 0 {name=l90 lab=ss}
+T {about 35 fF, lifts ss 2 to 6 mV over fb as tracking ends} 1690 640 0 0 0.15 0.15 {}
+T {When tracking ends with VOUT falling under load, ss starts 2.5 mV under fb and the amplifier would wait for VOUT to fall below it before driving the gate. The rising track_b lifts ss a few mV, so the loop drives the pass device at once. Near regulation the lifted ss is above VREF and the comparator hands the reference to VREF, so the lift adds no overshoot.} 1650 480 0 0 0.15 0.15 {}
 
 T {crossing comparator} 0 1200 0 0 0.3 0.3 {}
 T {The amplifier's one reference device follows ss until ss reaches VREF, then VREF itself, so at a restart the loop holds fb where it is. The ss side is 2/3 of the VREF side, so the comparator trips 11 to 17 mV early on a still input and 5 to 10 mV early on the ramp. From there the reference settles onto VREF through 800 kohm into Cref, about as fast as the ramp was rising, since a reference that stopped at once left the loop's charging current running and VOUT 15 mV high.} 0 1230 0 0 0.15 0.15 {}
