@@ -41,12 +41,7 @@ T {wide supply bus} 1660 -10 0 0 0.2 0.2 {}
 
 T {turn-on boost} 0 250 0 0 0.3 0.3 {}
 T {While run is low the gate sits at VIN and Cc is empty, so at run's rise the amplifier alone took 1.1 us to slew the gate down to the pass device's threshold while a 20 mA load drew VOUT down. For about 1 us after run rises, a resistor pulls the gate down whenever a 1/1000 replica of the pass device carries less than about 4 uA, which also fills Cc. The soft-start lifts ss as run rises, so the amplifier then carries on from there. Every node of the boost sits at a rail while EN is low or the loop regulates, so it draws no current then, and with run high the window is closed at the operating point.} 0 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 450 0 0 {name=Preplica_switch l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 80 450 0 0 {name=l20 lab=window}
-C {lab_pin.sym} 120 420 0 1 {name=l21 lab=VIN}
-C {lab_pin.sym} 120 450 0 1 {name=l22 lab=VIN}
-T {replica current only inside the window} 160 420 0 0 0.15 0.15 {}
-N 120 480 120 520 {lab=replica_source}
+C {lab_pin.sym} 120 520 0 1 {name=l21 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 550 0 0 {name=Preplica l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 80 550 0 0 {name=l23 lab=gate}
 C {lab_pin.sym} 120 550 0 1 {name=l24 lab=VIN}
@@ -55,8 +50,13 @@ N 120 580 120 600 {lab=sense}
 N 120 600 120 620 {lab=sense}
 C {lab_pin.sym} 120 600 0 0 {name=l50 lab=sense}
 C {sg13g2_pr/rppd.sym} 120 650 0 0 {name=Rsense w=0.5u l=98u b=3 m=1 model=rppd body=GND spiceprefix=X}
-C {lab_pin.sym} 120 680 0 0 {name=l25 lab=GND}
 T {200 kohm, trips near 4 uA} 160 660 0 0 0.15 0.15 {}
+N 120 680 120 720 {lab=sense_foot}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 750 0 0 {name=Nsense_foot l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 80 750 0 0 {name=l20 lab=window_b}
+C {lab_pin.sym} 120 750 0 1 {name=l22 lab=GND}
+C {lab_pin.sym} 120 780 0 1 {name=l25 lab=GND}
+T {replica current only inside the window; an nmos at the foot, since a pmos switch at VIN cut the replica before the window closed at 1.5 V} 160 740 0 0 0.15 0.15 {}
 N 120 600 330 600 {lab=sense}
 C {sg13g2_pr/sg13_hv_pmos.sym} 350 500 0 0 {name=Psense l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 600 0 0 {name=Nsense l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
