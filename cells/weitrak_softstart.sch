@@ -191,7 +191,7 @@ T {minimum hv inverter} 1380 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1650 650 0 0 {name=Ckick model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1650 620 0 0 {name=l89 lab=track_b}
 C {lab_pin.sym} 1650 680 0 0 {name=l90 lab=ss}
-T {about 35 fF, lifts ss 2 to 6 mV over fb as tracking ends} 1690 640 0 0 0.15 0.15 {}
+T {about 35 fF, ss ends 2 to 6 mV over fb} 1690 640 0 0 0.15 0.15 {}
 T {When tracking ends with VOUT falling under load, ss starts 2.5 mV under fb and the amplifier would wait for VOUT to fall below it before driving the gate. The rising track_b lifts ss a few mV, so the loop drives the pass device at once. Near regulation the lifted ss is above VREF and the comparator hands the reference to VREF, so the lift adds no overshoot.} 1650 480 0 0 0.15 0.15 {}
 
 T {crossing comparator} 0 1200 0 0 0.3 0.3 {}
