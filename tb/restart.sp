@@ -38,11 +38,19 @@ rload vout 0 {rload}
 * where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of
 * power-up, long enough for the soft start to finish at every corner, so the regulating state is reached
 optran 1 1 1 100n 400u 0
-save v(vout) i(vsupply) v(en) v(vin) v(xdut.xcore.run)
+* terminals of every lv device, for the largest voltage across one
+set lv_nodes = ( v(vref) v(xdut.fb) v(xdut.xcore.reference) v(xdut.xcore.ss)
++ v(xdut.xcore.xamplifier.common_source) v(xdut.xcore.xamplifier.drain_fb) v(xdut.xcore.xamplifier.drain_ref) v(xdut.xcore.xamplifier.sink_mirror)
++ v(xdut.xcore.xamplifier.sink_out) v(xdut.xcore.xbias.cascode_foot) v(xdut.xcore.xbias.cascode_gate) v(xdut.xcore.xenable.vref_threshold)
++ v(xdut.xcore.xsoftstart.compare_source) v(xdut.xcore.xsoftstart.compare_drain_ss) v(xdut.xcore.xsoftstart.compare_output) )
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vsupply) v(en) v(vin) v(xdut.xcore.run) $lv_nodes
 * turn-off delay from EN falling through 0.75 V to run falling, EN low for 20 us at 20 mA
 alterparam off_time=20u
 reset
 tran 0.05u 40u 0 0.1u
+wrdata devices_off_delay.dat $lv_nodes
 let run_share = v(xdut.xcore.run)/v(vin)
 meas tran enable_fall when v(en)=0.75 fall=1
 meas tran run_fall when run_share=0.5 fall=1
@@ -70,6 +78,7 @@ foreach load 60 12k
     set stop_time = "$&stop_time"
     set settle_from = "$&settle_from"
     tran 0.05u $stop_time 0 0.1u
+    wrdata devices_{$load}_{$off}.dat $lv_nodes
     let iin = -i(vsupply)
     meas tran before_min min v(vout) from=1u to=10u
     meas tran before_max max v(vout) from=1u to=10u

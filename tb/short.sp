@@ -43,6 +43,13 @@ sshort vout 0 short_control 0 short_switch
 * where Newton, gmin stepping and source stepping all fail, the fallback simulates 400 us of
 * power-up, long enough for the soft start to finish at every corner
 optran 1 1 1 100n 400u 0
+* terminals of every lv device, for the largest voltage across one
+set lv_nodes = ( v(vref) v(xdut.fb) v(xdut.xcore.reference) v(xdut.xcore.ss)
++ v(xdut.xcore.xamplifier.common_source) v(xdut.xcore.xamplifier.drain_fb) v(xdut.xcore.xamplifier.drain_ref) v(xdut.xcore.xamplifier.sink_mirror)
++ v(xdut.xcore.xamplifier.sink_out) v(xdut.xcore.xbias.cascode_foot) v(xdut.xcore.xbias.cascode_gate) v(xdut.xcore.xenable.vref_threshold)
++ v(xdut.xcore.xsoftstart.compare_source) v(xdut.xcore.xsoftstart.compare_drain_ss) v(xdut.xcore.xsoftstart.compare_output) )
+set wr_singlescale
+set wr_vecnames
 
 * 20 mA and 0.1 mA, each shorted for 50 us and then released for 200 us
 foreach load 60 12k
@@ -50,12 +57,13 @@ foreach load 60 12k
   reset
   * The save list follows the reset, which drops it. Every pmos of the limit that connects to VIN
   * is saved, and their sum is the limit's own supply current.
-  save v(vout) i(vsupply) i(vout_meter) v(vin) v(xdut.xcore.limiting)
+  save v(vout) i(vsupply) i(vout_meter) v(vin) v(xdut.xcore.limiting) $lv_nodes
   save @n.xdut.xcore.xlimit.xmsense.nsg13_hv_pmos[ids] @n.xdut.xcore.xlimit.xpref.nsg13_hv_pmos[ids]
   save @n.xdut.xcore.xlimit.xpexcess_diode.nsg13_hv_pmos[ids] @n.xdut.xcore.xlimit.xppull.nsg13_hv_pmos[ids]
   save @n.xdut.xcore.xlimit.xpdetect.nsg13_hv_pmos[ids] @n.xdut.xcore.xlimit.xpflag_invert.nsg13_hv_pmos[ids]
   save @n.xdut.xcore.xlimit.xpflag_out.nsg13_hv_pmos[ids] @n.xdut.xcore.xlimit.xpoff_excess.nsg13_hv_pmos[ids]
   tran 0.05u 270u 0 0.1u
+  wrdata devices_{$load}.dat $lv_nodes
 
   let iout = i(vout_meter)
   let iin = -i(vsupply)
