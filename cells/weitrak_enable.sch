@@ -111,7 +111,7 @@ C {lab_pin.sym} -200 -370 0 0 {name=l215 lab=en_sense}
 T {keeps en_sense at VIN while VIN ramps with EN low} -420 -330 0 0 0.15 0.15 {}
 T {glitch filter} 550 -720 0 0 0.3 0.3 {}
 T {An EN low of up to 300 ns must leave en_on high. Pen_charge restores en_hold at once,} 550 -680 0 0 0.15 0.15 {}
-T {while en_hold falls only through Rfilter into Cfilter, so en_on drops about 1.5 us} 550 -660 0 0 0.15 0.15 {}
+T {while en_hold falls only through Rfilter into Cfilter, so en_on drops 1.3 to 2.1 us} 550 -660 0 0 0.15 0.15 {}
 T {after en_sense has risen and stayed. Neither state draws current.} 550 -640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 550 -480 0 0 {name=Pen_charge l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 570 -450 570 -430 {lab=en_hold}
@@ -256,6 +256,15 @@ C {lab_pin.sym} 670 220 0 1 {name=l65 lab=vin_compare}
 C {lab_pin.sym} 670 250 0 1 {name=l66 lab=GND}
 C {lab_pin.sym} 670 280 0 1 {name=l67 lab=GND}
 T {holds the output low until the bias is ready, so the mirror is set up before the comparator decides} 690 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 400 0 0 {name=Nvin_compare_clamp l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 630 370 670 370 {lab=vin_compare}
+N 630 370 630 400 {lab=vin_compare}
+C {lab_pin.sym} 670 370 0 1 {name=l416 lab=vin_compare}
+C {lab_pin.sym} 670 400 0 1 {name=l417 lab=GND}
+C {lab_pin.sym} 670 430 0 1 {name=l418 lab=GND}
+T {With VIN well above the threshold the mirror sinks nothing, and the tail would lift vin_common} 690 440 0 0 0.15 0.15 {}
+T {to the tap plus a gate voltage, 1.52 V at VIN 3.6 V. This weak diode takes the tail current instead.} 690 460 0 0 0.15 0.15 {}
+T {160 times weaker than Nvin_gain} 690 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=Pvin_load l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 880 100 0 0 {name=l68 lab=ibias_enable}
 C {lab_pin.sym} 920 70 0 1 {name=l69 lab=VIN}
