@@ -55,7 +55,8 @@ alterparam enable_delay=2u
 alterparam enable_rise=1u
 alterparam enable_final=1.1
 reset
-tran 0.1u 260u 0 0.1u
+* 50 ns steps: with 100 ns one mismatch sample stopped with a time step too small as run rose
+tran 0.05u 260u 0 0.05u
 let valid_share = v(xdut.xcore.xenable.vin_ok)/v(vin)
 meas tran valid_time when valid_share=0.5 rise=1
 meas tran vin_valid_v find v(vin) at=valid_time
