@@ -28,11 +28,17 @@ rload vout 0 {1.2/iload}
 .nodeset v(xdut.xcore.ibias_ss)={vdd-0.85}
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={vdd-0.85}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
+* the reference handed over to VREF after the ramp; the comparator's diode guess is needed, since
+* Newton stalled without it and the fallback left the regulator at its start
+.nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.select_reference)={vdd} v(xdut.xcore.xsoftstart.select_ss)=0
+.nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
+* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
+.nodeset v(xdut.xcore.xenable.vin_tap)={min(0.387*vdd,1.1)}
 
 .control
-* where Newton, gmin stepping and source stepping all fail (slow_cold at 1.5 V and 20 mA), ngspice's
+* where Newton, gmin stepping and source stepping all fail, ngspice's
 * fallback simulates 400 us of power-up, so the transient starts from the regulating state
-optran 0 0 0 100n 400u 0
+optran 1 1 1 100n 400u 0
 save v(vout) v(vin) v(xdut.xcore.run)
 
 * the output drops, if at all, within a few microseconds of a lost run, so 15 us after the glitch

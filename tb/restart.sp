@@ -33,6 +33,8 @@ rload vout 0 {rload}
 * Newton stalled without it and the fallback left the regulator at its start
 .nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.select_reference)={vdd} v(xdut.xcore.xsoftstart.select_ss)=0
 .nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
+* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
+.nodeset v(xdut.xcore.xenable.vin_tap)={min(0.387*vdd,1.1)}
 
 .control
 * where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of
@@ -42,7 +44,8 @@ optran 1 1 1 100n 400u 0
 set lv_nodes = ( v(vref) v(xdut.fb) v(xdut.xcore.reference) v(xdut.xcore.ss)
 + v(xdut.xcore.xamplifier.common_source) v(xdut.xcore.xamplifier.drain_fb) v(xdut.xcore.xamplifier.drain_ref) v(xdut.xcore.xamplifier.sink_mirror)
 + v(xdut.xcore.xamplifier.sink_out) v(xdut.xcore.xbias.cascode_foot) v(xdut.xcore.xbias.cascode_gate) v(xdut.xcore.xenable.vref_threshold)
-+ v(xdut.xcore.xsoftstart.compare_source) v(xdut.xcore.xsoftstart.compare_drain_ss) v(xdut.xcore.xsoftstart.compare_output) )
++ v(xdut.xcore.xsoftstart.compare_source) v(xdut.xcore.xsoftstart.compare_drain_ss) v(xdut.xcore.xsoftstart.compare_output)
++ v(xdut.xcore.xenable.vin_mirror) v(xdut.xcore.xenable.vin_tap) v(xdut.xcore.xenable.vin_common) v(xdut.xcore.xenable.vin_compare) )
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(vsupply) v(en) v(vin) v(xdut.xcore.run) $lv_nodes

@@ -33,6 +33,8 @@ rload vout 0 {1.2/iload}
 * Newton stalled without it and the fallback left the regulator at its start
 .nodeset v(xdut.reference)=0.5 v(xdut.xsoftstart.select_reference)={vdd} v(xdut.xsoftstart.select_ss)=0
 .nodeset v(xdut.xsoftstart.below)=0 v(xdut.xsoftstart.compare_drain_ss)=0.65
+* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
+.nodeset v(xdut.xenable.vin_tap)={min(0.387*vdd,1.1)}
 .nodeset v(xdut.xsoftstart.track_b)={vdd} v(xdut.xsoftstart.track)=0 v(xdut.xsoftstart.ramp)=0.85
 
 .control

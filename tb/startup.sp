@@ -45,7 +45,8 @@ set wr_vecnames
 set lv_nodes = ( v(vref) v(xdut.fb) v(xdut.xcore.reference) v(xdut.xcore.ss)
 + v(xdut.xcore.xamplifier.common_source) v(xdut.xcore.xamplifier.drain_fb) v(xdut.xcore.xamplifier.drain_ref) v(xdut.xcore.xamplifier.sink_mirror)
 + v(xdut.xcore.xamplifier.sink_out) v(xdut.xcore.xbias.cascode_foot) v(xdut.xcore.xbias.cascode_gate) v(xdut.xcore.xenable.vref_threshold)
-+ v(xdut.xcore.xsoftstart.compare_source) v(xdut.xcore.xsoftstart.compare_drain_ss) v(xdut.xcore.xsoftstart.compare_output) )
++ v(xdut.xcore.xsoftstart.compare_source) v(xdut.xcore.xsoftstart.compare_drain_ss) v(xdut.xcore.xsoftstart.compare_output)
++ v(xdut.xcore.xenable.vin_mirror) v(xdut.xcore.xenable.vin_tap) v(xdut.xcore.xenable.vin_common) v(xdut.xcore.xenable.vin_compare) )
 save v(vout) v(en) i(vsupply) $lv_nodes
 
 * main: 20 mA

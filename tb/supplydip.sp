@@ -28,11 +28,17 @@ rload vout 0 60
 .nodeset v(xdut.xcore.ibias_ss)=0.65
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)=0.65
 .nodeset v(vout)={2.4*reference} v(xdut.fb)={reference}
+* the reference handed over to VREF after the ramp; the comparator's diode guess is needed, since
+* Newton stalled without it and the fallback left the regulator at its start
+.nodeset v(xdut.xcore.reference)={reference} v(xdut.xcore.xsoftstart.select_reference)=1.5 v(xdut.xcore.xsoftstart.select_ss)=0
+.nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
+* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
+.nodeset v(xdut.xcore.xenable.vin_tap)=0.58
 
 .control
-* where Newton, gmin stepping and source stepping all fail (slow_cold at 1.5 V and 20 mA), ngspice's
+* where Newton, gmin stepping and source stepping all fail, ngspice's
 * fallback simulates 400 us of power-up, so the transient starts from the regulating state
-optran 0 0 0 100n 400u 0
+optran 1 1 1 100n 400u 0
 save v(vout) v(vin) v(vref) v(xdut.xcore.run)
 tran 0.02u 18.5u 0 0.1u
 let run_share = v(xdut.xcore.run)/v(vin)

@@ -32,6 +32,8 @@ iprobe 0 xdut.xcore.xzero.zero dc 0 ac 1
 * Newton stalled without it and the fallback left the regulator at its start
 .nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.select_reference)={supply} v(xdut.xcore.xsoftstart.select_ss)=0
 .nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
+* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
+.nodeset v(xdut.xcore.xenable.vin_tap)={min(0.387*supply,1.1)}
 
 .control
 optran 1 1 1 100n 400u 0

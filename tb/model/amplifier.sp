@@ -42,6 +42,8 @@ vhold hold_source 0 dc {vdd-0.8} ac 0
 * Newton stalled without it and the fallback left the regulator at its start
 .nodeset v(reference)=0.5 v(xsoftstart.select_reference)={vdd} v(xsoftstart.select_ss)=0
 .nodeset v(xsoftstart.below)=0 v(xsoftstart.compare_drain_ss)=0.65
+* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
+.nodeset v(xenable.vin_tap)={min(0.387*vdd,1.1)}
 
 .control
 save v(drive) v(fb) v(gate) v(vref) v(ss) v(run) i(vammeter) i(vpass_out) i(vdrive)

@@ -33,6 +33,8 @@ rload vout 0 {1.2/iload}
 * Newton stalled without it and the fallback left the regulator at its start
 .nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.select_reference)={vdd} v(xdut.xcore.xsoftstart.select_ss)=0
 .nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
+* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
+.nodeset v(xdut.xcore.xenable.vin_tap)={min(0.387*vdd,1.1)}
 
 .control
 * where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of
