@@ -369,3 +369,43 @@ Restart cases that began at zero
 --------------------------------
 
 After the reference selection was added, the restart bench's operating point failed Newton, gmin and source stepping, and ngspice's default 10 us transient fallback left VOUT at 0.015 V with the ramp at 0.05 V, so every restart case was in fact a start-up and the restart rows judged nothing (signoff sim restart, typical). The comparator's diode node had no guess. Taking the whole regulating solution from a 400 us fallback as nodesets and dropping them one at a time showed that this one node decides it. Fix: every bench that starts from regulation guesses the selection nodes and the comparator's diode (0.65 V), uses the 400 us fallback like the other benches, and the restart bench prints VOUT before EN falls, held between 1.176 V and 1.224 V by restart_operating_point and restart_operating_point_high.
+
+Restart dip while the gate slewed from VIN
+------------------------------------------
+
+With ss tracking fb while run was low, a restart at 20 mA still let VOUT fall 23.5 mV after run rose (signoff sim restart, typical, 3.6 V, EN low for 1 us). Saved waveforms of a scratch copy showed the pass gate at VIN - 0.05 V through the whole wake-up, 1.1 us to fall to the pass device's threshold, and Cc emptied by the pull-up, while the tracked ss, 2.5 mV below fb, gave the amplifier almost no error until VOUT had fallen below it. Three attempts in scratch runs at typical, 3.6 V, 20 mA, EN low for 1 us:
+
+- A pull-down of the gate that latched off once a 1/1000 replica of the pass conducted: 18.2 mV. Cc then pulled the gate back above threshold through Rz within 0.7 us.
+- The same pull-down held on for a fixed window of about 1 us: 16.8 mV with a 4 mA trip and 15.2 mV with 12 mA. A lift of ss alone gave 11 mV.
+- Both together: 1.3 to 1.7 mV, but with a 100 kohm sense and 5 kohm pull-down the gate overshot the trip at 1.5 V and light load, with 71.7 mA of inrush and 1.2306 V (signoff sim restart, typical).
+
+Fix: the turn-on boost in weitrak_pass pulls the gate through 15 kohm for about 1 us after run rises, while the replica carries less than about 4 uA (200 kohm sense), and a 35 fF cap_cmim from track_b to ss lifts ss 2 to 6 mV above fb as tracking ends. restart_dip is then 8.1 mV at worst (slow_cold, 1.5 V), with restart_inrush 43.9 mA and restart_overshoot 1.2125 V (signoff sim restart at the three corners).
+
+Turn-on boost running free at 1.5 V
+-----------------------------------
+
+The boost's replica was first switched at its source, at VIN. At slow_cold and 1.5 V that PMOS switch turned off, once the window signal fell below VIN - |Vtp|, before the window inverter had tripped near VIN / 2, so the replica read nothing and the boost pulled the gate down unchecked: 34 mA with VOUT at 1.2256 V at 0.1 mA (signoff sim restart, slow_cold). The switch is now an NMOS at the foot of the sense resistor.
+
+EN filter and VIN-valid comparator
+----------------------------------
+
+The VIN-valid comparator runs on 0.125 uA and needs about 4 us of growing overdrive to switch, so the 3 mV/us ramp of the enable bench read 1.429 V rising and 1.274 V falling against 1.417 V and 1.286 V from the divider. One upper unit was shortened to 0.875 of a unit and the hysteresis unit to 0.8625, which centres the readings at 1.4185 V and 1.281 V (signoff sim enable, typical).
+
+At VIN 3.6 V the whole tail current of the lv pair went to the reference side, whose mirror output sinks nothing, and the pair's common node rose to 1.52 V at slow_cold and -40 C, over the lv limit (scratch probe run). A weak hv diode on the comparator's output now takes the tail current and holds the node at 1.136 V. The hv pair tried first had 0.49 to 0.76 V of source-gate voltage across the corners and left its tail no room at slow_cold, -40 C and 1.25 V, so the pair is lv, with an hv PMOS clamp (gate on VREF) holding the divider tap at or below 1.13 V.
+
+One mismatch sample of the enable bench stopped with a time step too small at 96.1 us as run rose. The VIN ramp of that bench now takes 50 ns steps, and all 30 samples run.
+
+Limit first set too low
+-----------------------
+
+Eight units of the amplifier's bias diode as the limit's reference gave 43.3 mA at slow_cold and 1.5 V, close to the 40 mA floor, since the limit at 1.5 V sits about 20 % below the one at 3.6 V (signoff sim short). Nine units give 48 to 107 mA with the flag held and 42 to 97 mA once the flag drives the soft-start.
+
+Benches that lost their saved vectors
+-------------------------------------
+
+In a control loop of the short bench, reset dropped the save list, including the device currents that the limit's own supply current is summed from, which then read exactly zero. The short bench now saves after every reset.
+
+Benches that started from the off state
+---------------------------------------
+
+The first short, glitch and supply-dip decks used the running-state guesses of the older benches. At slow_cold, 1.5 V and 20 mA Newton, gmin and source stepping all failed and the short default fallback began the transient with VOUT at 0.19 V or 1.5 uV. A guess on VIN-valid's divider tap was the missing one (found by dropping nodesets one at a time from a complete regulating solution). Every bench that starts from regulation now guesses it and the soft-start's selection nodes, and keeps the 400 us fallback.
