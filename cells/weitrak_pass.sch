@@ -105,3 +105,7 @@ C {lab_pin.sym} 1180 660 0 0 {name=l46 lab=sense_b}
 C {lab_pin.sym} 1220 660 0 1 {name=l47 lab=GND}
 C {lab_pin.sym} 1220 690 0 1 {name=l48 lab=GND}
 T {run and window and replica below its trip; wide, so Rboost sets the current} 1260 560 0 0 0.15 0.15 {}
+C {lab_wire.sym} 120 700 0 0 {name=lw1 sig_type=std_logic lab=sense_foot}
+C {lab_wire.sym} 1220 460 0 0 {name=lw2 sig_type=std_logic lab=boost_top}
+C {lab_wire.sym} 1220 540 0 0 {name=lw3 sig_type=std_logic lab=boost_middle}
+C {lab_wire.sym} 1220 620 0 0 {name=lw4 sig_type=std_logic lab=boost_bottom}

@@ -303,3 +303,8 @@ C {sg13g2_pr/cap_cpara.sym} 2050 1550 0 0 {name=Cwire_reference model=cparasitic
 C {lab_pin.sym} 2050 1520 0 0 {name=l446 lab=reference}
 C {lab_pin.sym} 2050 1580 0 0 {name=l447 lab=GND}
 T {route to the amplifier} 2080 1540 0 0 0.15 0.15 {}
+C {lab_wire.sym} 270 -615 0 0 {name=lw1 sig_type=std_logic lab=ramp_source}
+C {lab_wire.sym} 270 -745 0 0 {name=lw2 sig_type=std_logic lab=ramp_enabled}
+C {lab_wire.sym} 200 885 0 0 {name=lw3 sig_type=std_logic lab=track_foot}
+C {lab_wire.sym} 1170 590 0 0 {name=lw4 sig_type=std_logic lab=track_pull}
+C {lab_wire.sym} 1100 765 0 0 {name=lw5 sig_type=std_logic lab=track_stack}

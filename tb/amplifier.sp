@@ -44,6 +44,11 @@ chold hold 0 1
 .nodeset v(xsoftstart.below)=0 v(xsoftstart.compare_drain_ss)=0.65
 * VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
 .nodeset v(xenable.vin_tap)={min(0.387*vdd,1.1)}
+* nodes between series switches, held only by leakage at the operating point; Newton stalled without them
+.nodeset v(xsoftstart.ramp_source)={vdd} v(xsoftstart.ramp_enabled)={vdd} v(xsoftstart.ramp)=0.85
+.nodeset v(xsoftstart.track_b)={vdd} v(xsoftstart.track)=0 v(xsoftstart.track_pull)={vdd}
+.nodeset v(xsoftstart.track_stack)=0 v(xsoftstart.track_foot)=1.2 v(xpass.sense_foot)={vdd}
+.nodeset v(xzero.sense)=0.65
 
 .control
 save v(fb) v(gate) i(vammeter) v(ss) v(run)

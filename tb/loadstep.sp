@@ -33,6 +33,11 @@ iload vout 0 pwl(0 1m 20u 1m 21u 20m 150u 20m 151u 1m)
 .nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
 * VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
 .nodeset v(xdut.xcore.xenable.vin_tap)={min(0.387*vdd,1.1)}
+* nodes between series switches, held only by leakage at the operating point; Newton stalled without them
+.nodeset v(xdut.xcore.xsoftstart.ramp_source)={vdd} v(xdut.xcore.xsoftstart.ramp_enabled)={vdd} v(xdut.xcore.xsoftstart.ramp)=0.85
+.nodeset v(xdut.xcore.xsoftstart.track_b)={vdd} v(xdut.xcore.xsoftstart.track)=0 v(xdut.xcore.xsoftstart.track_pull)={vdd}
+.nodeset v(xdut.xcore.xsoftstart.track_stack)=0 v(xdut.xcore.xsoftstart.track_foot)=1.2 v(xdut.xcore.xpass.sense_foot)={vdd}
+.nodeset v(xdut.xcore.xzero.sense)=0.65
 
 .control
 * where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of

@@ -35,7 +35,11 @@ rload vout 0 {1.2/iload}
 .nodeset v(xdut.xsoftstart.below)=0 v(xdut.xsoftstart.compare_drain_ss)=0.65
 * VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
 .nodeset v(xdut.xenable.vin_tap)={min(0.387*vdd,1.1)}
-.nodeset v(xdut.xsoftstart.track_b)={vdd} v(xdut.xsoftstart.track)=0 v(xdut.xsoftstart.ramp)=0.85
+* nodes between series switches, held only by leakage at the operating point; Newton stalled without them
+.nodeset v(xdut.xsoftstart.ramp_source)={vdd} v(xdut.xsoftstart.ramp_enabled)={vdd} v(xdut.xsoftstart.ramp)=0.85
+.nodeset v(xdut.xsoftstart.track_b)={vdd} v(xdut.xsoftstart.track)=0 v(xdut.xsoftstart.track_pull)={vdd}
+.nodeset v(xdut.xsoftstart.track_stack)=0 v(xdut.xsoftstart.track_foot)=1.2 v(xdut.xpass.sense_foot)={vdd}
+.nodeset v(xdut.xzero.sense)=0.65
 
 .control
 * where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of

@@ -34,6 +34,11 @@ rload vout 0 60
 .nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
 * VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
 .nodeset v(xdut.xcore.xenable.vin_tap)=0.58
+* nodes between series switches, held only by leakage at the operating point; Newton stalled without them
+.nodeset v(xdut.xcore.xsoftstart.ramp_source)=1.5 v(xdut.xcore.xsoftstart.ramp_enabled)=1.5 v(xdut.xcore.xsoftstart.ramp)=0.85
+.nodeset v(xdut.xcore.xsoftstart.track_b)=1.5 v(xdut.xcore.xsoftstart.track)=0 v(xdut.xcore.xsoftstart.track_pull)=1.5
+.nodeset v(xdut.xcore.xsoftstart.track_stack)=0 v(xdut.xcore.xsoftstart.track_foot)=1.2 v(xdut.xcore.xpass.sense_foot)=1.5
+.nodeset v(xdut.xcore.xzero.sense)=0.65
 
 .control
 * where Newton, gmin stepping and source stepping all fail, ngspice's

@@ -34,6 +34,11 @@ iprobe 0 xdut.xcore.xzero.zero dc 0 ac 1
 .nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
 * VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
 .nodeset v(xdut.xcore.xenable.vin_tap)={min(0.387*supply,1.1)}
+* nodes between series switches, held only by leakage at the operating point; Newton stalled without them
+.nodeset v(xdut.xcore.xsoftstart.ramp_source)={supply} v(xdut.xcore.xsoftstart.ramp_enabled)={supply} v(xdut.xcore.xsoftstart.ramp)=0.85
+.nodeset v(xdut.xcore.xsoftstart.track_b)={supply} v(xdut.xcore.xsoftstart.track)=0 v(xdut.xcore.xsoftstart.track_pull)={supply}
+.nodeset v(xdut.xcore.xsoftstart.track_stack)=0 v(xdut.xcore.xsoftstart.track_foot)=1.2 v(xdut.xcore.xpass.sense_foot)={supply}
+.nodeset v(xdut.xcore.xzero.sense)=0.65
 
 .control
 optran 1 1 1 100n 400u 0
