@@ -1,5 +1,5 @@
 CELLS := weitrak_enable weitrak_bias weitrak_softstart weitrak_amplifier \
-         weitrak_zero weitrak_pass weitrak_limit weitrak_divider
+         weitrak_zero weitrak_pass weitrak_divider
 BENCHES := regulation stability loadstep startup bias shutdown quiescent psrr
 BENCHES += tracking linestep model
 CONFIGS := $(wildcard signoff/*.toml)

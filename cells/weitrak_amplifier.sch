@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Symmetrical current-mirror OTA, lv pair behind an hv tail, lv mirrors 1:4 under hv cascodes; the soft-start cell selects the reference} -800 -800 0 0 0.3 0.3 {}
+T {Symmetrical current-mirror OTA, lv pair behind an hv tail, lv mirrors 1:4 under hv cascodes} -800 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -700 0 0 {name=p1 lab=VIN}
-C {ipin.sym} -800 -660 0 0 {name=p2 lab=reference}
+C {ipin.sym} -800 -660 0 0 {name=p2 lab=VREF}
+C {ipin.sym} -800 -620 0 0 {name=p3 lab=ss}
 C {ipin.sym} -800 -580 0 0 {name=p4 lab=fb}
 C {iopin.sym} -800 -540 0 0 {name=p5 lab=ibias_amp}
 C {ipin.sym} -800 -500 0 0 {name=p6 lab=en_on}
@@ -63,14 +64,22 @@ C {lab_pin.sym} 20 -270 0 1 {name=l28 lab=drain_fb}
 T {deep weak inversion for gm/Id at -40 C, four units of 30 um} -120 -380 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mref l=0.5u w=120u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=27.3p ad=22.8p ps=153.64u pd=123.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 280 -300 0 0 {name=l29 lab=reference}
+C {lab_pin.sym} 280 -300 0 0 {name=l29 lab=VREF}
 C {lab_pin.sym} 320 -330 0 1 {name=l30 lab=common_source}
 C {lab_pin.sym} 320 -300 0 1 {name=l31 lab=common_source}
 C {lab_pin.sym} 320 -270 0 1 {name=l32 lab=drain_ref}
-T {matches Mfb; its gate follows ss up to VREF, then VREF} 240 -380 0 0 0.15 0.15 {}
+T {matches Mfb} 240 -380 0 0 0.15 0.15 {}
 
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=Mss l=0.5u w=150u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=33p ad=28.5p ps=184.4u pd=153.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 -300 0 0 {name=l33 lab=ss}
+C {lab_pin.sym} 520 -330 0 1 {name=l34 lab=common_source}
+C {lab_pin.sym} 520 -300 0 1 {name=l35 lab=common_source}
+C {lab_pin.sym} 520 -270 0 1 {name=l36 lab=drain_ref}
+T {1.25 x Mfb in five units, rests the gate high at ss = fb = 0} 440 -380 0 0 0.15 0.15 {}
 N 320 -270 320 -200 {lab=drain_ref}
 N 320 -200 320 120 {lab=drain_ref}
+N 320 -200 520 -200 {lab=drain_ref}
+N 520 -270 520 -200 {lab=drain_ref}
 N 20 -270 20 120 {lab=drain_fb}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -100 0 0 {name=Mcascode_out l=1u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=25.48p ad=21.28p ps=143.6u pd=115u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -253,42 +253,21 @@ C {lab_pin.sym} 1220 270 0 1 {name=l108 lab=ibias_amp}
 C {lab_pin.sym} 1220 300 0 1 {name=l109 lab=GND}
 C {lab_pin.sym} 1220 330 0 1 {name=l110 lab=GND}
 T {four units, 2 uA} 1180 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 300 0 0 {name=Msink_ss1 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1680 300 0 0 {name=l300 lab=nbias}
-C {lab_pin.sym} 1720 300 0 1 {name=l301 lab=GND}
-N 1720 270 1720 250 {lab=sink_ss_drain}
-N 1720 330 1720 350 {lab=sink_ss_degenerate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=Msink_ss2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 300 0 0 {name=l310 lab=nbias}
-C {lab_pin.sym} 1820 300 0 1 {name=l311 lab=GND}
-N 1820 270 1820 250 {lab=sink_ss_drain}
-N 1820 330 1820 350 {lab=sink_ss_degenerate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 300 0 0 {name=Msink_ss3 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1880 300 0 0 {name=l320 lab=nbias}
-C {lab_pin.sym} 1920 300 0 1 {name=l321 lab=GND}
-N 1920 270 1920 250 {lab=sink_ss_drain}
-N 1920 330 1920 350 {lab=sink_ss_degenerate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=Msink_ss4 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1980 300 0 0 {name=l330 lab=nbias}
-C {lab_pin.sym} 2020 300 0 1 {name=l331 lab=GND}
-N 2020 270 2020 250 {lab=sink_ss_drain}
-N 2020 330 2020 350 {lab=sink_ss_degenerate}
-N 1720 250 2020 250 {lab=sink_ss_drain}
-N 1720 350 2020 350 {lab=sink_ss_degenerate}
-N 1720 180 1720 250 {lab=sink_ss_drain}
-T {ramp sink: a copy of the wide leg over its own Rcore, so it carries the core's current and its degeneration cuts its own threshold mismatch threefold} 1700 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2020 420 0 0 {name=Rsink_ss w=1u l=93.0u b=3 m=1 model=rppd body=GND spiceprefix=X}
-N 2020 350 2020 390 {lab=sink_ss_degenerate}
-C {lab_pin.sym} 2020 450 0 0 {name=l340 lab=GND}
-T {one Rcore unit} 2040 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 300 0 0 {name=Msink_ss l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1680 300 0 0 {name=l115 lab=nbias}
+C {lab_pin.sym} 1720 270 0 1 {name=l116 lab=sink_ss_drain}
+C {lab_pin.sym} 1720 300 0 1 {name=l117 lab=GND}
+C {lab_pin.sym} 1720 330 0 1 {name=l118 lab=GND}
+T {one unit, 0.5 uA} 1680 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 150 0 0 {name=Ncascode_ss l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1680 150 0 0 {name=l220 lab=cascode_gate}
 C {lab_pin.sym} 1720 120 0 1 {name=l221 lab=ibias_ss}
 C {lab_pin.sym} 1720 150 0 1 {name=l222 lab=GND}
+C {lab_pin.sym} 1720 180 0 1 {name=l223 lab=sink_ss_drain}
 T {fixes the sink's drain, so only the core's own drift with VIN reaches the ramp} 1740 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2250 300 0 0 {name=Msink_enable l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2230 300 0 0 {name=l119 lab=nbias}
-C {lab_pin.sym} 2270 270 0 1 {name=l120 lab=ibias_enable}
-C {lab_pin.sym} 2270 300 0 1 {name=l121 lab=GND}
-C {lab_pin.sym} 2270 330 0 1 {name=l122 lab=GND}
-T {half unit, 0.25 uA} 2230 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1950 300 0 0 {name=Msink_enable l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1930 300 0 0 {name=l119 lab=nbias}
+C {lab_pin.sym} 1970 270 0 1 {name=l120 lab=ibias_enable}
+C {lab_pin.sym} 1970 300 0 1 {name=l121 lab=GND}
+C {lab_pin.sym} 1970 330 0 1 {name=l122 lab=GND}
+T {half unit, 0.25 uA} 1930 350 0 0 0.15 0.15 {}

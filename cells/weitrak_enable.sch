@@ -109,50 +109,27 @@ C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=Cen_follow model=cap_cmim w=4u l=
 C {lab_pin.sym} -200 -430 0 0 {name=l214 lab=VIN}
 C {lab_pin.sym} -200 -370 0 0 {name=l215 lab=en_sense}
 T {keeps en_sense at VIN while VIN ramps with EN low} -420 -330 0 0 0.15 0.15 {}
-T {glitch filter} 550 -720 0 0 0.3 0.3 {}
-T {An EN low of up to 300 ns must leave en_on high. Pen_charge restores en_hold at once,} 550 -680 0 0 0.15 0.15 {}
-T {while en_hold falls only through Rfilter into Cfilter, so en_on drops 1.3 to 2.1 us} 550 -660 0 0 0.15 0.15 {}
-T {after en_sense has risen and stayed. Neither state draws current.} 550 -640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 550 -480 0 0 {name=Pen_charge l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 570 -450 570 -430 {lab=en_hold}
-C {sg13g2_pr/rppd.sym} 570 -400 0 0 {name=Rfilter w=0.5u l=103u b=17 m=1 model=rppd body=GND spiceprefix=X}
-N 570 -370 570 -350 {lab=en_discharge}
-C {sg13g2_pr/sg13_hv_nmos.sym} 550 -320 0 0 {name=Nen_discharge l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 530 -480 530 -320 {lab=en_sense}
-N 570 -440 650 -440 {lab=en_hold}
-C {sg13g2_pr/cap_cmim.sym} 650 -410 0 0 {name=Cfilter model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
-C {lab_pin.sym} 530 -400 0 0 {name=l200 lab=en_sense}
-C {lab_pin.sym} 650 -440 0 1 {name=l414 lab=en_hold}
-C {lab_pin.sym} 570 -510 0 1 {name=l202 lab=VIN}
-C {lab_pin.sym} 570 -480 0 1 {name=l203 lab=VIN}
-C {lab_pin.sym} 570 -320 0 1 {name=l204 lab=GND}
-C {lab_pin.sym} 570 -290 0 1 {name=l205 lab=GND}
-C {lab_pin.sym} 650 -380 0 0 {name=l201 lab=GND}
-T {restores en_hold at once} 590 -520 0 0 0.15 0.15 {}
-T {1 Mohm of rppd} 590 -410 0 0 0.15 0.15 {}
-T {2 pF} 670 -420 0 0 0.15 0.15 {}
-T {minimum hv, Rfilter sets the fall} 590 -280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 550 -460 0 0 {name=Pen_on l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 -360 0 0 {name=Nen_on l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 530 -460 530 -360 {lab=en_sense}
+N 570 -430 570 -390 {lab=en_on}
+C {lab_pin.sym} 530 -410 0 0 {name=l200 lab=en_sense}
+C {lab_pin.sym} 570 -410 0 1 {name=l201 lab=en_on}
+C {lab_pin.sym} 570 -490 0 1 {name=l202 lab=VIN}
+C {lab_pin.sym} 570 -460 0 1 {name=l203 lab=VIN}
+C {lab_pin.sym} 570 -360 0 1 {name=l204 lab=GND}
+C {lab_pin.sym} 570 -330 0 1 {name=l205 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -460 0 0 {name=Pen_off l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -360 0 0 {name=Nen_off l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 780 -460 780 -360 {lab=en_hold}
+N 780 -460 780 -360 {lab=en_on}
 N 820 -430 820 -390 {lab=en_off}
-C {lab_pin.sym} 780 -410 0 0 {name=l206 lab=en_hold}
+C {lab_pin.sym} 780 -410 0 0 {name=l206 lab=en_on}
 C {lab_pin.sym} 820 -410 0 1 {name=l207 lab=en_off}
 C {lab_pin.sym} 820 -490 0 1 {name=l208 lab=VIN}
 C {lab_pin.sym} 820 -460 0 1 {name=l209 lab=VIN}
 C {lab_pin.sym} 820 -360 0 1 {name=l210 lab=GND}
 C {lab_pin.sym} 820 -330 0 1 {name=l211 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 950 -460 0 0 {name=Pen_on l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 950 -360 0 0 {name=Nen_on l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 930 -460 930 -360 {lab=en_off}
-N 970 -430 970 -390 {lab=en_on}
-C {lab_pin.sym} 930 -410 0 0 {name=l400 lab=en_off}
-C {lab_pin.sym} 970 -410 0 1 {name=l401 lab=en_on}
-C {lab_pin.sym} 970 -490 0 1 {name=l402 lab=VIN}
-C {lab_pin.sym} 970 -460 0 1 {name=l403 lab=VIN}
-C {lab_pin.sym} 970 -360 0 1 {name=l404 lab=GND}
-C {lab_pin.sym} 970 -330 0 1 {name=l405 lab=GND}
-T {two minimum hv inverters} 800 -300 0 0 0.15 0.15 {}
+T {two minimum hv inverters} 550 -300 0 0 0.15 0.15 {}
 
 T {comparator bias} 1200 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -550 0 1 {name=Pbias_diode l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -172,51 +149,44 @@ C {lab_pin.sym} 1700 -580 0 0 {name=l36 lab=VIN}
 C {lab_pin.sym} 1700 -520 0 0 {name=l37 lab=ibias_enable}
 T {holds the loads off while VIN ramps} 1740 -560 0 0 0.15 0.15 {}
 
-T {VIN valid, VIN / 2.81 above VREF while invalid and VIN / 2.58 while valid} -300 -280 0 0 0.3 0.3 {}
-T {330 kohm units, 10.875 above the tap and 6 below it, 0.8625 more below while valid} -300 -240 0 0 0.15 0.15 {}
-T {Both thresholds scale with VREF, 1.406 V rising and 1.292 V falling at 0.5 V. With VREF 3 % high they are 1.448 V} -300 -220 0 0 0.15 0.15 {}
-T {and 1.331 V, so the part still starts at 1.5 V and rides a dip to 1.35 V. Nothing else on the die is as accurate.} -300 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -220 -100 0 0 {name=Pdivider_switch l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -240 -100 0 0 {name=l41 lab=en_off}
-C {lab_pin.sym} -200 -130 0 1 {name=l38 lab=VIN}
-C {lab_pin.sym} -200 -100 0 1 {name=l42 lab=VIN}
-C {lab_pin.sym} -200 -70 0 0 {name=l43 lab=divider_top}
-T {cuts the divider when off, the tap rests at ground} -180 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -200 -40 0 0 {name=Rdivider_top1 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 20 0 0 {name=Rdivider_top2 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 80 0 0 {name=Rdivider_top3 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 140 0 0 {name=Rdivider_top4 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 200 0 0 {name=Rdivider_top5 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 260 0 0 {name=Rdivider_top6 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 320 0 0 {name=Rdivider_top7 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 380 0 0 {name=Rdivider_top8 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 440 0 0 {name=Rdivider_top9 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 500 0 0 {name=Rdivider_top10 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -200 560 0 0 {name=Rdivider_top11 w=0.5u l=70u b=7 m=1 model=rppd body=GND spiceprefix=X}
-T {0.875 unit} -180 560 0 0 0.15 0.15 {}
-C {lab_pin.sym} -200 590 0 0 {name=l39 lab=vin_tap}
+T {VIN valid, VIN / 2.7 above VREF} -300 -150 0 0 0.3 0.3 {}
+T {165 kohm units, 17 above the tap and 10 below} -300 -110 0 0 0.15 0.15 {}
+C {lab_pin.sym} -200 -70 0 0 {name=l38 lab=VIN}
+C {sg13g2_pr/rppd.sym} -200 -40 0 0 {name=Rdivider_top1 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 20 0 0 {name=Rdivider_top2 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 80 0 0 {name=Rdivider_top3 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 140 0 0 {name=Rdivider_top4 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 200 0 0 {name=Rdivider_top5 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 260 0 0 {name=Rdivider_top6 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 320 0 0 {name=Rdivider_top7 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 380 0 0 {name=Rdivider_top8 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 440 0 0 {name=Rdivider_top9 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 500 0 0 {name=Rdivider_top10 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 560 0 0 {name=Rdivider_top11 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 620 0 0 {name=Rdivider_top12 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 680 0 0 {name=Rdivider_top13 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 740 0 0 {name=Rdivider_top14 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 800 0 0 {name=Rdivider_top15 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 860 0 0 {name=Rdivider_top16 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 920 0 0 {name=Rdivider_top17 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {lab_pin.sym} -200 950 0 0 {name=l39 lab=vin_tap}
 C {lab_pin.sym} -50 -70 0 0 {name=l40 lab=vin_tap}
-C {sg13g2_pr/rppd.sym} -50 -40 0 0 {name=Rdivider_bottom1 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -50 20 0 0 {name=Rdivider_bottom2 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -50 80 0 0 {name=Rdivider_bottom3 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -50 140 0 0 {name=Rdivider_bottom4 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -50 200 0 0 {name=Rdivider_bottom5 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -50 260 0 0 {name=Rdivider_bottom6 w=0.5u l=80u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -50 320 0 0 {name=Rdivider_hysteresis w=0.5u l=69u b=7 m=1 model=rppd body=GND spiceprefix=X}
-C {lab_pin.sym} -50 350 0 0 {name=l406 lab=GND}
-C {lab_pin.sym} 80 290 0 1 {name=l415 lab=divider_hysteresis}
-N -50 290 80 290 {lab=divider_hysteresis}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 320 0 0 {name=Nvin_hysteresis l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 40 320 0 0 {name=l407 lab=vin_low}
-C {lab_pin.sym} 80 320 0 1 {name=l408 lab=GND}
-C {lab_pin.sym} 80 350 0 1 {name=l409 lab=GND}
-T {shorts the last unit while invalid, wide against 330 kohm} 40 370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -40 0 0 {name=Pvin_clamp l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=13.6p ad=13.6p ps=80.68u pd=80.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 40 -40 0 0 {name=l410 lab=VREF}
-C {lab_pin.sym} 80 -70 0 1 {name=l411 lab=vin_tap}
-C {lab_pin.sym} 80 -40 0 1 {name=l412 lab=vin_tap}
-C {lab_pin.sym} 80 -10 0 1 {name=l413 lab=GND}
-T {clamp, keeps the lv gates under 1.2 V up to VIN 3.6 V} 20 10 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -50 -40 0 0 {name=Rdivider_bottom1 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -50 20 0 0 {name=Rdivider_bottom2 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -50 80 0 0 {name=Rdivider_bottom3 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -50 140 0 0 {name=Rdivider_bottom4 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -50 200 0 0 {name=Rdivider_bottom5 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -50 260 0 0 {name=Rdivider_bottom6 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -50 320 0 0 {name=Rdivider_bottom7 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -50 380 0 0 {name=Rdivider_bottom8 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -50 440 0 0 {name=Rdivider_bottom9 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -50 500 0 0 {name=Rdivider_bottom10 w=0.5u l=80u b=3 m=1 model=rppd body=GND spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -70 610 0 0 {name=Ndivider_switch l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -50 530 -50 580 {lab=divider_bottom}
+C {lab_pin.sym} -90 610 0 0 {name=l41 lab=en_on}
+C {lab_pin.sym} -50 610 0 1 {name=l42 lab=GND}
+C {lab_pin.sym} -50 640 0 1 {name=l43 lab=GND}
+T {cuts the divider when off} -30 660 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -50 0 0 {name=Pvin_tail l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 -50 0 0 {name=l44 lab=ibias_enable}
@@ -224,47 +194,35 @@ C {lab_pin.sym} 320 -80 0 1 {name=l45 lab=VIN}
 C {lab_pin.sym} 320 -50 0 1 {name=l46 lab=VIN}
 C {lab_pin.sym} 320 -20 0 1 {name=l47 lab=vin_common}
 T {one unit, 0.125 uA} 340 -100 0 0 0.15 0.15 {}
-N 320 -20 320 70 {lab=vin_common}
-N 220 70 430 70 {lab=vin_common}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=Pvin_tap l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=Pvin_tap l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 100 0 0 {name=l48 lab=vin_tap}
+C {lab_pin.sym} 220 70 0 1 {name=l49 lab=vin_common}
 C {lab_pin.sym} 220 100 0 1 {name=l50 lab=vin_common}
-T {lv for headroom at 1.25 V, large for matching} 20 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 1 {name=Pvin_reference l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 130 0 1 {name=l51 lab=vin_mirror}
+T {hv, the tap reaches 1.33 V} 80 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 100 0 1 {name=Pvin_reference l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 470 100 0 1 {name=l52 lab=VREF}
+C {lab_pin.sym} 430 70 0 0 {name=l53 lab=vin_common}
 C {lab_pin.sym} 430 100 0 0 {name=l54 lab=vin_common}
+C {lab_pin.sym} 430 130 0 0 {name=l55 lab=vin_compare}
 T {gate input, no DC from VREF} 490 50 0 0 0.15 0.15 {}
-N 220 130 220 250 {lab=vin_mirror}
-N 180 200 220 200 {lab=vin_mirror}
-N 180 200 180 220 {lab=vin_mirror}
-N 220 250 430 250 {lab=vin_mirror}
-N 430 130 430 170 {lab=vin_compare}
-N 430 170 470 170 {lab=vin_compare}
-N 470 170 470 220 {lab=vin_compare}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 1 {name=Nvin_mirror_diode l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 1 {name=Nvin_mirror_diode l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 250 0 1 {name=l56 lab=vin_mirror}
+C {lab_pin.sym} 180 220 0 0 {name=l57 lab=vin_mirror}
 C {lab_pin.sym} 180 250 0 0 {name=l58 lab=GND}
 C {lab_pin.sym} 180 280 0 0 {name=l59 lab=GND}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 250 0 0 {name=Nvin_mirror l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 470 200 0 1 {name=l61 lab=vin_compare}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 250 0 0 {name=Nvin_mirror l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 430 250 0 0 {name=l60 lab=vin_mirror}
+C {lab_pin.sym} 470 220 0 1 {name=l61 lab=vin_compare}
 C {lab_pin.sym} 470 250 0 1 {name=l62 lab=GND}
 C {lab_pin.sym} 470 280 0 1 {name=l63 lab=GND}
-C {lab_pin.sym} 430 250 0 0 {name=l60 lab=vin_mirror}
-T {mirror load, large for matching} 250 300 0 0 0.15 0.15 {}
+T {mirror load, long for matching} 250 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 250 0 0 {name=Nvin_compare_reset l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 630 250 0 0 {name=l64 lab=ready_b}
 C {lab_pin.sym} 670 220 0 1 {name=l65 lab=vin_compare}
 C {lab_pin.sym} 670 250 0 1 {name=l66 lab=GND}
 C {lab_pin.sym} 670 280 0 1 {name=l67 lab=GND}
 T {holds the output low until the bias is ready, so the mirror is set up before the comparator decides} 690 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 650 400 0 0 {name=Nvin_compare_clamp l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 630 370 670 370 {lab=vin_compare}
-N 630 370 630 400 {lab=vin_compare}
-C {lab_pin.sym} 670 370 0 1 {name=l416 lab=vin_compare}
-C {lab_pin.sym} 670 400 0 1 {name=l417 lab=GND}
-C {lab_pin.sym} 670 430 0 1 {name=l418 lab=GND}
-T {With VIN well above the threshold the mirror sinks nothing, and the tail would lift vin_common} 690 440 0 0 0.15 0.15 {}
-T {to the tap plus a gate voltage, 1.52 V at VIN 3.6 V. This weak diode takes the tail current instead.} 690 460 0 0 0.15 0.15 {}
-T {160 times weaker than Nvin_gain} 690 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=Pvin_load l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 880 100 0 0 {name=l68 lab=ibias_enable}
 C {lab_pin.sym} 920 70 0 1 {name=l69 lab=VIN}

@@ -33,19 +33,10 @@ L 7 -100 -60 -80 -60 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=VOUT dir=inout}
 T {VOUT} -75 -67 0 0 0.2 0.2 {}
 L 7 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=VREF dir=in}
-T {VREF} -75 -47 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=ss dir=out}
+T {ss} -75 -47 0 0 0.2 0.2 {}
 L 7 -100 -20 -80 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=limiting dir=in}
-T {limiting} -75 -27 0 0 0.2 0.2 {}
-L 7 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=ss dir=out}
-T {ss} -75 -7 0 0 0.2 0.2 {}
-L 7 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=reference dir=out}
-T {reference} -75 13 0 0 0.2 0.2 {}
-L 7 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=GND dir=inout}
-T {GND} -75 33 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=GND dir=inout}
+T {GND} -75 -27 0 0 0.2 0.2 {}
 T {@symname} 0 -220 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 205 0 0 0.2 0.2 {hcenter=true}

@@ -104,16 +104,15 @@ N 280 830 280 970 {lab=sense}
 N 280 950 360 950 {lab=sense}
 N 360 950 360 1000 {lab=sense}
 T {1/1000 of the pass device} 250 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 1 {name=Msense_diode l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=7.8p ad=6.8p ps=50.12u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 1 {name=Msense_diode l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 280 1030 0 0 {name=l39 lab=GND}
 C {lab_pin.sym} 280 1000 0 0 {name=l40 lab=GND}
 N 320 1000 360 1000 {lab=sense}
 N 360 1000 480 1000 {lab=sense}
 C {lab_pin.sym} 280 900 0 0 {name=l41 lab=sense}
-T {low overdrive, so the sink stays saturated;
-4 um long, so the sink's current holds
-while VIN moves its drain by 2 V} 140 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=Msink l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=7.8p ad=6.8p ps=50.12u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {low overdrive
+so the sink stays saturated} 140 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=Msink l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 520 1030 0 1 {name=l42 lab=GND}
 C {lab_pin.sym} 520 1000 0 1 {name=l43 lab=GND}
 T {matches Msense_diode} 460 1060 0 0 0.2 0.2 {}

@@ -34,7 +34,7 @@ The top cell is the hand-written subcircuit in spice/weitrak.spice (``.subckt we
 
    x1 VIN VOUT GND EN VREF weitrak
 
-and the netlist gains an ``.include`` of spice/weitrak.spice, whose pin order the symbol follows. That file holds only the top level, so a simulation must also include the eight leaf cells, for example the schematic netlists that ``make netlists`` writes to build/netlist. The benches receive them from signoff, with the extraction in place of the drawn cells.
+and the netlist gains an ``.include`` of spice/weitrak.spice, whose pin order the symbol follows. That file holds only the top level, so a simulation must also include the seven leaf cells, for example the schematic netlists that ``make netlists`` writes to build/netlist. The benches receive them from signoff, with the extraction in place of the drawn cells.
 
 Operating conditions
 --------------------
@@ -105,30 +105,6 @@ The source column names the netlist that the row's bench simulated. weitrak_ampl
 The row model_agreement compares the behavioural model with the transistors (see Behavioural model below), and its source is both.
 
 .. include:: datasheet_figures.rst
-
-Supervision and protection
---------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Function
-     - Behaviour
-     - Rows
-   * - EN glitch filter
-     - An EN low of 300 ns or less leaves run high and VOUT within 2 %. A longer low drops run within 5 us.
-     - enable_glitch_low, enable_glitch_high, enable_off_delay
-   * - VIN-valid
-     - Rises near 1.42 V and falls near 1.28 V (0.14 V of hysteresis), taken from VREF through a divider, so both move with VREF. With VREF 3 % high the rising threshold stays under 1.5 V and the falling one under 1.35 V.
-     - supply_valid_rising, supply_valid_falling, supply_valid_hysteresis, their mismatch rows, supply_dip_run, start_reference_trim
-   * - Restart
-     - While run is low, ss follows fb from a replica divider, and for 1 us after run rises a boost pulls the pass gate toward its operating level, so VOUT falls by at most 20 mV after run's rise.
-     - restart_dip, restart_inrush, restart_overshoot
-   * - Current limit
-     - VOUT shorted to ground draws 40 to 130 mA at every corner and both ends of the VIN range. While the limit acts, ss follows fb, so VOUT comes back along the ramp once the short is removed.
-     - short_circuit_current, short_settling, short_ripple, short_release_overshoot, short_release_inrush
-
-The limit is no thermal protection. A short at 3.6 V dissipates VIN times the limit current in the pass device, up to 0.47 W at the top of the 130 mA window. The limit also takes turns with the soft-start during a hard short: the flag makes ss follow fb, the amplifier then backs off, the limit releases and the ramp resumes, so the short current carries a ripple of several per cent around its mean.
 
 Plots
 -----
@@ -237,7 +213,7 @@ The specification asks for no clocked logic. The only logic in the macro is the 
      - VREF-valid detector, weitrak_enable
      - VREF is above the VREF-valid threshold
 
-While run is low, the pull-up in weitrak_pass holds the pass gate at VIN and the soft-start ramp follows the output, so a late reference or a restart begins the ramp from the level VOUT has. The same tracking runs while the current limit's flag, limiting, is high. The thresholds are the enable_trip, supply_valid, reference_valid and ready_threshold rows above.
+While run is low, the pull-up in weitrak_pass holds the pass gate at VIN and the soft-start ramp follows the output, so a late reference or a restart begins the ramp from the level VOUT has. The thresholds are the enable_trip, supply_valid, reference_valid and ready_threshold rows above.
 
 The planted fault tests/faults/run_without_vin_valid.patch feeds en_on to the two gate inputs that take vin_ok, so run no longer waits for VIN-valid. ``signoff run`` applies it and reruns the row run_below_valid_supply, which must then fail. In the clean-clone CI run on a93ae6d it did, with run reaching 100 % of VIN at VIN 1.25 V (fast_hot, -40 C). The same run caught the pass device ten times too wide with a gate capacitance of 65.1 to 66.1 pF against at most 11 pF.
 

@@ -180,115 +180,3 @@ Tracking switches at the run edge
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 An earlier scratch run of the enable bench showed the nodes of the soft-start's replica divider below ground at the run edge. A scratch copy of the wakeup deck at typical, -40 C and 85 C, which saved these nodes through the wake-up (not kept in the project), gives the cause and the size. As run rises, track falls by VIN and track_b rises by VIN, and the charge that the falling gates of Ntrack_output, Ntrack_ramp and Ntrack_ss push into the divider outweighs that of the rising gate of Ptrack_output. track_tap goes to -0.165 V (85 C) and -0.180 V (-40 C) and track_top to -0.147 V and -0.157 V, below -50 mV for 0.37 to 0.50 ns and below -10 mV for 2.3 to 2.6 ns, while the divider returns them to ground. track rings 29 to 42 mV above VIN for 0.15 to 0.20 ns. The only junctions on these nodes are the n+ sources and drains of the three NMOS switches, which stay far from conduction at 0.18 V. ss moves by 0.81 mV at most and the ramp by 0.31 mV, so the start of the ramp is not disturbed. No change is made.
-
-Review of the signed-off design
--------------------------------
-
-The design that first signed off was read cell by cell, bench by bench, layout by layout and model line by line, and run on cases that no row then ran: mismatch on the start-up, EN glitches, VIN and VREF dips, a shorted output, the kit's antenna deck on the drawn cells and the model at the other supply. The plan's next stage (current limit, restart, trim) was reviewed once more by reading and hand calculation. The table gives each finding in the project's words with the row, test or run that now covers it. Where the circuit had the fault, the row was run on the design before the repair and failed there; both figures are given.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 10 30 20
-
-   * - Finding
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - S1
-     - Start-up at slow_cold, 1.5 V, 20 mA over mismatch: 130 to 171 us in 10 samples against 150 us, from a ramp current spread by small weak-inversion mirrors.
-     - serious
-     - Ramp current from a degenerated copy of the core's wide leg through a strong-inversion 5:3 mirror, 1.2 times faster. 30 samples now take 124.5 to 141.2 us (sigma 4.5 us, 3.4 % of the 132.2 us mean); before the change 10 samples took 132.0 to 168.6 us.
-     - startup_sink_mismatch, startup_sink_time
-   * - S2
-     - A 300 ns EN low dropped VOUT to 0.94 V at 20 mA; a restart under load fell 95 mV after run rose.
-     - serious
-     - An RC of rppd and cap_cmim on the falling path of the EN detector. One reference device that follows ss until a comparator hands it to VREF, ss and the ramp following fb while run is low, and a turn-on boost of the pass gate for 1 us after run rises.
-     - enable_glitch_low, enable_glitch_high, restart_dip, restart_operating_point
-   * - S3
-     - VIN-valid tripped at 1.333 to 1.380 V with 21 mV of hysteresis, so a 120 mV dip at 1.5 V restarted the regulator.
-     - serious
-     - A switched divider with 0.139 to 0.149 V of hysteresis against VREF, rising near 1.42 V and falling near 1.28 V, centred so that VREF 3 % high still starts at 1.5 V and rides a dip to 1.35 V.
-     - supply_valid_rising, supply_valid_falling, supply_valid_hysteresis and their mismatch rows, supply_dip_run, supply_dip_recovery, start_reference_trim
-   * - S4
-     - VOUT held at 0 V at 3.6 V drew 0.83 A, and VOUT reached 2.15 V when the short went.
-     - serious
-     - weitrak_limit: a 1/1000 sense of the pass current against nine units of the amplifier's bias diode, pulling the gate toward VIN, with a flag that makes ss follow fb.
-     - short_circuit_current, short_settling, short_ripple, short_release_overshoot, short_release_inrush, limit_current, and the fault limit_reference_fourfold
-   * - S5
-     - The kit's antenna deck fails weitrak_zero, Msense's gate on the Cc plate.
-     - serious
-     - Left to the repair of the drawn cells, with antenna diodes and the antenna deck in make rules.
-     - open, listed below
-   * - S6, S7
-     - The model fitted at each corner's own supply misses the undershoot by 16.6 to 18.5 % at 1.5 V, and it has no wake-up, VIN-valid, ground current or noise.
-     - serious, moderate
-     - Left to the model's own work (fits at both supplies, system-level parts).
-     - open, listed below
-   * - S8
-     - The phase-margin points missed the worst case, 58.1 deg at 3 mA and 1.5 V.
-     - moderate
-     - The locked limits now name 0.1, 1, 3, 10 and 20 mA at 1.5 V and 3.6 V.
-     - phase_margin, with stability_operating_point, stability_hold and the chain rows at the same points
-   * - S9
-     - make failed on a clean clone, since the typical target simulated drawn cells whose GDS only make test built.
-     - serious
-     - The typical target builds the GDS first.
-     - make on a clean clone, run with CI
-   * - S10
-     - Operating points reached through ngspice's transient fallback went unnoticed, and the .ac benches had no drift check.
-     - moderate
-     - A 100 us hold transient before each .ac, and every deck bench prints fallback_ops, the count of operating points the fallback made.
-     - stability_hold, psrr_hold, quiescent_hold, the printed fallback_ops
-   * - S11
-     - At ff, -40 C, 3.6 V with slow passives the bias injector stayed on, its follower 0.57 V above nbias.
-     - moderate
-     - Four core units in the injector's limiter (eight slowed the bias start past 20 us); the crossing fast_cold_slow_passives added.
-     - start_injector_off, start_injector_off_mismatch, make crossings
-   * - S12
-     - Rz moved 15.4 % from VIN 1.5 V to 3.6 V at 1 mA, from the sense mirror's sink following VIN.
-     - moderate
-     - Sense mirror 40/4 um, 3.1 % at worst; the drawn cell redrawn.
-     - zero_supply, zero_tracking, zero_tau
-   * - S13
-     - Drawn cells without rings or cross-coupled pair, single cuts, and an LU.b measure that grows an octagon.
-     - moderate
-     - Left to the repair of the drawn cells.
-     - open, listed below
-   * - S14
-     - Inrush judged with a 60 ohm load only; a 20 mA sink gives more.
-     - minor
-     - A start-up case into a 20 mA current sink at every corner.
-     - startup_sink_inrush, startup_sink_overshoot
-   * - S15
-     - After a 20 to 0.1 mA step VOUT stays 10 mV high for 150 us.
-     - minor
-     - Left to the load-transient accelerator.
-     - open, listed below
-   * - S16
-     - The kit's PCell library writes one fixed file in the temporary folder, so two GDS builds at once can collide.
-     - minor
-     - Each GDS build runs with its own TMPDIR.
-     - the Makefile's GDS rule
-   * - N2
-     - With ss near VREF, the two reference devices in weak inversion settle the loop 53 to 82 mV low.
-     - serious
-     - One reference device as wide as Mfb, whose gate a comparator moves from ss to VREF at the crossing.
-     - restart_dip, regulation and the start-up rows
-   * - N3
-     - A PTAT reference for the limit spreads about 45 to 125 mA.
-     - serious
-     - The PTAT reference alone, nine units, lands within 40 to 130 mA at every corner and both supplies, so no second reference was added.
-     - short_circuit_current
-   * - N4
-     - Removing a short with ss at its clamp is a hard start, up to 1.30 V.
-     - serious
-     - While the limit acts, ss follows fb, so the output comes back along the ramp.
-     - short_release_overshoot, short_release_inrush
-   * - N5
-     - A 120 us nominal start-up costs 51 mA of inrush at fast_hot with a current sink.
-     - serious
-     - Nominal 132 us at slow_cold, 1.5 V with the sink, and ss held at fb until the pass carries the load.
-     - startup_sink_time, startup_sink_inrush
-
-The device voltages that signoff does not check are held by rows of their own on the start-up, restart and short benches at 3.6 V: the largest voltage between two terminals of any lv device (at most 1.5 V) and of the amplifier's lv input pair (at most 1.2 V).

@@ -340,72 +340,8 @@ Model line step at 20 mA
 At 20 mA the fitted model gives 2.2 to 2.6 times less dip than the transistors after VIN falls from 3.6 to 1.5 V in 1 us, with 3.48 mV against 8.88 mV at 0.1 ohm and 4.10 mV against 10.72 mV at 1 ohm at typical, and 3.33 mV against 7.23 mV and 3.95 mV against 9.54 mV at fast_hot. At slow_cold the model's rise after VIN rises is 8.29 and 9.83 mV against 4.50 and 4.33 mV. At 0.1 mA the two agree within 1.7 mV (signoff sim linestep at the three corners, against scratch runs of the same stimulus on the model fitted by make trains, not kept in the project). The model's gate capacitance refers to VIN and VOUT only, so its gate follows a falling VIN at once, while the transistors' gate also sees the amplifier's output devices. Whether that is the cause was not checked. With that fit the line deviations of the trains were good to about a factor of 2.6 at heavy load.
 
 Two changes followed. The pass device's fit now also takes two sweeps of VIN from 1.4 to 3.7 V under a held source-gate voltage (the 1 mA and 20 mA levels), as a line step moves it, and the reverse charge has a drain factor of its own, which softens the knee into saturation. At typical the transistors' current at the 20 mA level falls 2.44 mA from 2.4 V to 0.3 V across the pass, which the first fit gave as 1.20 mA and the new one as 2.41 mA (scratch fits on the pass deck's data at typical, not kept). The model bench now runs the line step at 20 mA and 1 ohm on both and prints it. The dip after VIN falls is still 4.88 mV against 10.72 mV at typical, 4.43 mV against 9.54 mV at fast_hot and 7.98 mV against 10.40 mV at slow_cold (make trains at commit 7d06717, its model bench). The transistors' pass gate lags VIN by 68 mV during the fall at typical and the model's by 20 mV. Ammeters in the gate wire of a scratch copy of the top level, on the transistor line step at typical (not kept), show the cause. While VIN falls, the amplifier's PMOS mirror node falls about 0.19 V behind it (mirror source-gate voltage 0.80 V before the edge, 0.61 V at its end), so the output stage stops answering fb: with fb 4.6 mV low at the end of the edge the amplifier gives +0.14 uA into the gate where its transconductance asks for -3.6 uA, and the gate is left to the Miller and wiring charge. The model's amplifier keeps its transconductance through the edge and pulls the gate down at once. A small-signal run of the amplifier alone shows nothing of this (a coupling from VIN of 0.13 pF at 10 kHz rising to about 1 pF near 1 MHz), because the collapse is large-signal. The model carries no mirror node, so the line step gates nothing, and the model's line figures stay low by up to a factor of 2.2 at heavy load.
+
 Start-up limiter that slowed the bias start
 -------------------------------------------
 
 At ff, -40 C and 3.6 V with slow passives the bias start-up injector stayed on after the core had settled. Its source, a 0.5/100 um hv PMOS with VIN across it, carried more than the two core units of its limiter, so start_drive stood at 1.12 V, 0.57 V above nbias (signoff sim of crossings/weitrak_crossings.toml bias at fast_cold_slow_passives). Eight core units in the limiter held the follower off there, but at slow_cold and 1.5 V, where the injector carries least, they took its current while the core was still small, and bias_startup grew from 11.8 us to 26.3 us against 20 us (signoff sim bias, slow_cold). Fix: four core units. The follower's gate then sits 0.42 V or more below its source at every corner and crossing, and bias_startup is 16.6 us at slow_cold (the same runs).
-
-Sense mirror that followed VIN
-------------------------------
-
-The tracking zero's sense mirror (Msense_diode and Msink, 20/1 um) let the sink's current grow with its drain voltage, which follows VIN, so Rz at 1 mA fell 15.4 % from VIN 1.5 V to 3.6 V at slow_cold (signoff sim zerosupply on the design before the change). At 40/2 um the change was still 6.8 % (schematic runs). Fix: 40/4 um for both, 3.1 % at worst (signoff sim zerosupply at the three corners, extracted), with the drawn cell redrawn to match.
-
-Comparator too slow at the reference hand-over
-----------------------------------------------
-
-The first comparator that hands the amplifier's reference from ss to VREF had a 0.1 uA tail and tripped 5 to 7 mV after ss crossed VREF, so VOUT peaked at 1.2167 V at typical. A 0.5 uA tail and a 2:3 pair, which trips 11 to 17 mV before the crossing, fixed the timing, but switching the reference at once still left the loop's charging current running and VOUT above its target. Fix: VREF reaches the reference through 800 kohm of rppd into 1.5 pF, so the reference moves the last millivolts smoothly (scratch runs of the start-up deck, not kept).
-
-Reference jump when the current limit acts
-------------------------------------------
-
-With the reference handed to ss as soon as limiting rose, it jumped to ss at its 0.85 V clamp, and VOUT rose to 1.516 V in a scratch run that drove limiting at typical. The reference now follows the comparator alone, so it goes back to ss only once ss has followed fb below VREF.
-
-Tracking switch at VOUT
------------------------
-
-The soft-start's replica divider had its switch at the top, at VOUT, where an hv NMOS reaches up to about 18 kohm near 1.2 V and moved the replica's tap by several per cent. The switch now sits at the divider's foot, where a 20 um hv NMOS is about 100 ohm.
-
-Restart cases that began at zero
---------------------------------
-
-After the reference selection was added, the restart bench's operating point failed Newton, gmin and source stepping, and ngspice's default 10 us transient fallback left VOUT at 0.015 V with the ramp at 0.05 V, so every restart case was in fact a start-up and the restart rows judged nothing (signoff sim restart, typical). The comparator's diode node had no guess. Taking the whole regulating solution from a 400 us fallback as nodesets and dropping them one at a time showed that this one node decides it. Fix: every bench that starts from regulation guesses the selection nodes and the comparator's diode (0.65 V), uses the 400 us fallback like the other benches, and the restart bench prints VOUT before EN falls, held between 1.176 V and 1.224 V by restart_operating_point and restart_operating_point_high.
-
-Restart dip while the gate slewed from VIN
-------------------------------------------
-
-With ss tracking fb while run was low, a restart at 20 mA still let VOUT fall 23.5 mV after run rose (signoff sim restart, typical, 3.6 V, EN low for 1 us). Saved waveforms of a scratch copy showed the pass gate at VIN - 0.05 V through the whole wake-up, 1.1 us to fall to the pass device's threshold, and Cc emptied by the pull-up, while the tracked ss, 2.5 mV below fb, gave the amplifier almost no error until VOUT had fallen below it. Three attempts in scratch runs at typical, 3.6 V, 20 mA, EN low for 1 us:
-
-- A pull-down of the gate that latched off once a 1/1000 replica of the pass conducted: 18.2 mV. Cc then pulled the gate back above threshold through Rz within 0.7 us.
-- The same pull-down held on for a fixed window of about 1 us: 16.8 mV with a 4 mA trip and 15.2 mV with 12 mA. A lift of ss alone gave 11 mV.
-- Both together: 1.3 to 1.7 mV, but with a 100 kohm sense and 5 kohm pull-down the gate overshot the trip at 1.5 V and light load, with 71.7 mA of inrush and 1.2306 V (signoff sim restart, typical).
-
-Fix: the turn-on boost in weitrak_pass pulls the gate through 15 kohm for about 1 us after run rises, while the replica carries less than about 4 uA (200 kohm sense), and a 35 fF cap_cmim from track_b to ss lifts ss 2 to 6 mV above fb as tracking ends. restart_dip is then 8.1 mV at worst (slow_cold, 1.5 V), with restart_inrush 43.9 mA and restart_overshoot 1.2125 V (signoff sim restart at the three corners).
-
-Turn-on boost running free at 1.5 V
------------------------------------
-
-The boost's replica was first switched at its source, at VIN. At slow_cold and 1.5 V that PMOS switch turned off, once the window signal fell below VIN - |Vtp|, before the window inverter had tripped near VIN / 2, so the replica read nothing and the boost pulled the gate down unchecked: 34 mA with VOUT at 1.2256 V at 0.1 mA (signoff sim restart, slow_cold). The switch is now an NMOS at the foot of the sense resistor.
-
-EN filter and VIN-valid comparator
-----------------------------------
-
-The VIN-valid comparator runs on 0.125 uA and needs about 4 us of growing overdrive to switch, so the 3 mV/us ramp of the enable bench read 1.429 V rising and 1.274 V falling against 1.417 V and 1.286 V from the divider. One upper unit was shortened to 0.875 of a unit and the hysteresis unit to 0.8625, which centres the readings at 1.4185 V and 1.281 V (signoff sim enable, typical).
-
-At VIN 3.6 V the whole tail current of the lv pair went to the reference side, whose mirror output sinks nothing, and the pair's common node rose to 1.52 V at slow_cold and -40 C, over the lv limit (scratch probe run). A weak hv diode on the comparator's output now takes the tail current and holds the node at 1.136 V. The hv pair tried first had 0.49 to 0.76 V of source-gate voltage across the corners and left its tail no room at slow_cold, -40 C and 1.25 V, so the pair is lv, with an hv PMOS clamp (gate on VREF) holding the divider tap at or below 1.13 V.
-
-One mismatch sample of the enable bench stopped with a time step too small at 96.1 us as run rose. The VIN ramp of that bench now takes 50 ns steps, and all 30 samples run.
-
-Limit first set too low
------------------------
-
-Eight units of the amplifier's bias diode as the limit's reference gave 43.3 mA at slow_cold and 1.5 V, close to the 40 mA floor, since the limit at 1.5 V sits about 20 % below the one at 3.6 V (signoff sim short). Nine units give 48 to 107 mA with the flag held and 42 to 97 mA once the flag drives the soft-start.
-
-Benches that lost their saved vectors
--------------------------------------
-
-In a control loop of the short bench, reset dropped the save list, including the device currents that the limit's own supply current is summed from, which then read exactly zero. The short bench now saves after every reset.
-
-Benches that started from the off state
----------------------------------------
-
-The first short, glitch and supply-dip decks used the running-state guesses of the older benches. At slow_cold, 1.5 V and 20 mA Newton, gmin and source stepping all failed and the short default fallback began the transient with VOUT at 0.19 V or 1.5 uV. A guess on VIN-valid's divider tap was the missing one (found by dropping nodesets one at a time from a complete regulating solution). Every bench that starts from regulation now guesses it and the soft-start's selection nodes, and keeps the 400 us fallback.

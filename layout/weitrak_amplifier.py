@@ -229,14 +229,13 @@ via1(foot_top.center().x, foot_y)
 rect("Metal1", foot_gnd.left, 31.2, foot_gnd.right, foot_gnd.top)
 label("cascode_foot", foot_top.center().x, foot_y)
 
-# input pair: F Mfb, R Mref, d dummy, all lv PMOS units of 30/0.5 um; the five inner dummies keep the
-# row and its centroid as drawn before the ss device left the pair
-PAIR = "dFRdFRdddRFdRFd"
+# input pair: F Mfb, R Mref, S Mss, d dummy, all lv PMOS units of 30/0.5 um
+PAIR = "dFRSFRSSSRFSRFd"
 PAIR_Y, PAIR_PITCH = 54.8, 2.8
 PAIR_LEFT = LEFT + 12.0
 COMMON_SOURCE_Y, PAIR_FB_Y, PAIR_REF_Y = 53.6, 52.8, 52.0
-FB_Y, REFERENCE_Y = 72.6, 73.4
-pair_gates = {"F": FB_Y, "R": REFERENCE_Y}
+FB_Y, VREF_Y, SS_Y = 72.6, 73.4, 74.2
+pair_gates = {"F": FB_Y, "R": VREF_Y, "S": SS_Y}
 pair_units = []
 for index, kind in enumerate(PAIR):
     unit = Device("pmos", "sg13_lv_pmos", 30, 0.5, 2, PAIR_LEFT + index * PAIR_PITCH, PAIR_Y)
@@ -268,7 +267,7 @@ via2(DRAIN_REF_X, PAIR_REF_Y)
 vbus(DRAIN_FB_X, DRAIN_FB_Y, PAIR_FB_Y)
 vbus(DRAIN_REF_X, DRAIN_REF_Y, PAIR_REF_Y)
 via2(COMMON_SOURCE_X, COMMON_SOURCE_Y)
-for net, y in (("fb", FB_Y), ("reference", REFERENCE_Y)):
+for net, y in (("fb", FB_Y), ("VREF", VREF_Y), ("ss", SS_Y)):
     hbus(y, pair_left, pair_right)
     label(net, pair_left, y, port=True)
 label("common_source", COMMON_SOURCE_X, COMMON_SOURCE_Y)

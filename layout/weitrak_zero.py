@@ -125,21 +125,18 @@ class Device:
 # substrate ties and the sense mirror
 place("ptap1", {"w": "80u", "l": "0.78u"}, 0.0, 0.0)
 TAP_Y = 0.39
-sense_diode = Device("nmosHV", "sg13_hv_nmos", 40, 4, 4, 4.0, 3.0)
-sink = Device("nmosHV", "sg13_hv_nmos", 40, 4, 4, 22.5, 3.0)
+sense_diode = Device("nmosHV", "sg13_hv_nmos", 20, 1, 2, 4.0, 3.0)
+sink = Device("nmosHV", "sg13_hv_nmos", 20, 1, 2, 10.0, 3.0)
 for device in (sense_diode, sink):
-    for index in (0, 2, 4):
-        device.strip_to(index, TAP_Y, via=False)
-rect("ThickGateOx", 3.0, 2.2, 41.0, 14.2)
+    device.strip_to(0, TAP_Y, via=False)
+    device.strip_to(2, TAP_Y, via=False)
+rect("ThickGateOx", 3.0, 2.2, 14.0, 14.2)
 SENSE_Y = sense_diode.gate_bar()
 sink.gate_bar()
-for index in (1, 3):
-    sense_diode.strip_to(index, SENSE_Y)
+sense_diode.strip_to(1, SENSE_Y)
 hbus(SENSE_Y, 3.03, sink.gates[-1])
 SINK_DRAIN_Y = 15.0
-for index in (1, 3):
-    sink.strip_to(index, SINK_DRAIN_Y)
-hbus(SINK_DRAIN_Y, sink.strips[1], sink.strips[3])
+sink.strip_to(1, SINK_DRAIN_Y)
 
 # VIN well: Msense, the chain diode and Mz face down onto their gate bars
 msense = Device("pmosHV", "sg13_hv_pmos", 4, 0.5, 1, 2.0, 31.0, up=False)

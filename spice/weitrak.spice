@@ -4,11 +4,10 @@
 .subckt weitrak_core VIN VOUT GND EN VREF fb_divider fb_amplifier
 xenable VIN EN VREF ready en_on en_off run run_b ibias_enable GND weitrak_enable
 xbias VIN en_on en_off ready ibias_amp ibias_ss ibias_enable GND weitrak_bias
-xsoftstart VIN ibias_ss en_on en_off run run_b VOUT VREF limiting ss reference GND weitrak_softstart
-xamplifier VIN reference fb_amplifier ibias_amp en_on gate GND weitrak_amplifier
+xsoftstart VIN ibias_ss en_on en_off run run_b VOUT ss GND weitrak_softstart
+xamplifier VIN VREF ss fb_amplifier ibias_amp en_on gate GND weitrak_amplifier
 xzero VIN gate GND weitrak_zero
 xpass VIN gate run VOUT GND weitrak_pass
-xlimit VIN gate ibias_amp en_on en_off limiting GND weitrak_limit
 xdivider VOUT fb_divider GND weitrak_divider
 .ends weitrak_core
 

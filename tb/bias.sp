@@ -14,11 +14,10 @@ rreference reference_source vref 10k
 xenable vin en vref ready en_on en_off run run_b ibias_enable 0 weitrak_enable
 xbias vin en_on en_off ready bias_meter ibias_ss ibias_enable 0 weitrak_bias
 vmeter ibias_amp bias_meter 0
-xsoftstart vin ibias_ss en_on en_off run run_b vout vref limiting ss reference 0 weitrak_softstart
-xamplifier vin reference fb ibias_amp en_on gate 0 weitrak_amplifier
+xsoftstart vin ibias_ss en_on en_off run run_b vout ss 0 weitrak_softstart
+xamplifier vin vref ss fb ibias_amp en_on gate 0 weitrak_amplifier
 xzero vin gate 0 weitrak_zero
 xpass vin gate run vout 0 weitrak_pass
-xlimit vin gate ibias_amp en_on en_off limiting 0 weitrak_limit
 xdivider vout fb 0 weitrak_divider
 
 cout vout esr_node 1u

@@ -1,11 +1,11 @@
 weitrak EN trip against VIN, and the VIN-valid and VREF-valid thresholds
 .include $ROOT/spice/weitrak.spice
-.param supply=1.5 supply_peak=1.5 reference_start=0.5
+.param supply=1.5 supply_final=1.5 reference_start=0.5
 .param enable_delay=10u enable_rise=240u enable_final=1.4
 
-* EN ramps at 5 mV/us, VREF at 10 mV/us and VIN at 3 mV/us up and back, so each trip is read
-* quasi-statically; steps stay at or under 100 ns, since longer ones stalled Newton at the wake-up edges
-vsupply supply 0 pwl(0 {supply} 20u {supply} 140u {supply_peak} 260u {supply})
+* EN ramps at 5 mV/us, VREF at 10 mV/us and VIN at 3.2 mV/us, so each trip is read quasi-statically;
+* steps stay at or under 100 ns, since longer ones stalled Newton at the wake-up edges
+vsupply supply 0 pwl(0 {supply} 20u {supply} 150u {supply_final})
 rsupply supply vin 0.05
 venable enable_source 0 pwl(0 0.2 {enable_delay} 0.2 {enable_delay+enable_rise} {enable_final})
 renable enable_source en 1k
@@ -31,7 +31,7 @@ save v(en) v(vin) v(vref) v(xdut.xcore.en_on) v(xdut.xcore.xenable.vin_ok) v(xdu
 
 * EN from 0.2 V to 1.4 V at VIN 1.5 V
 alterparam supply=1.5
-alterparam supply_peak=1.5
+alterparam supply_final=1.5
 reset
 tran 0.1u 250u 0 0.1u
 meas tran trip_time when v(xdut.xcore.en_on)=0.75 rise=1
@@ -40,7 +40,7 @@ set trip_low = "$&en_trip_low_v"
 
 * the same at VIN 3.6 V
 alterparam supply=3.6
-alterparam supply_peak=3.6
+alterparam supply_final=3.6
 reset
 tran 0.1u 250u 0 0.1u
 meas tran trip_time when v(xdut.xcore.en_on)=1.8 rise=1
@@ -48,26 +48,20 @@ meas tran en_trip_high_v find v(en) at=trip_time
 let en_trip_move_v = abs(en_trip_high_v - $trip_low)
 echo "en_trip_move_v = $&en_trip_move_v"
 
-* VIN from 1.2 V to 1.56 V and back with EN high, VIN-valid rising and falling
+* VIN from 1.2 V to 1.62 V with EN high, VIN-valid rising
 alterparam supply=1.2
-alterparam supply_peak=1.56
+alterparam supply_final=1.62
 alterparam enable_delay=2u
 alterparam enable_rise=1u
 alterparam enable_final=1.1
 reset
-* 50 ns steps: with 100 ns one mismatch sample stopped with a time step too small as run rose
-tran 0.05u 260u 0 0.05u
-let valid_share = v(xdut.xcore.xenable.vin_ok)/v(vin)
-meas tran valid_time when valid_share=0.5 rise=1
+tran 0.1u 150u 0 0.1u
+meas tran valid_time when v(xdut.xcore.xenable.vin_ok)=0.7 rise=1
 meas tran vin_valid_v find v(vin) at=valid_time
-meas tran invalid_time when valid_share=0.5 fall=1
-meas tran vin_invalid_v find v(vin) at=invalid_time
-let vin_hysteresis_v = vin_valid_v - vin_invalid_v
-echo "vin_hysteresis_v = $&vin_hysteresis_v"
 
 * VREF from 0 V to 0.5 V at 1.5 V with EN high, VREF-valid rising
 alterparam supply=1.5
-alterparam supply_peak=1.5
+alterparam supply_final=1.5
 alterparam reference_start=0
 reset
 tran 0.1u 80u 0 0.1u

@@ -29,17 +29,6 @@ rload vout 0 {1.2/iload}
 .nodeset v(xdut.xcore.ibias_ss)={vlow-0.85}
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={vlow-0.85}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
-* the reference handed over to VREF after the ramp; the comparator's diode guess is needed, since
-* Newton stalled without it and the fallback left the regulator at its start
-.nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.select_reference)={vlow} v(xdut.xcore.xsoftstart.select_ss)=0
-.nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
-* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
-.nodeset v(xdut.xcore.xenable.vin_tap)={min(0.387*vlow,1.1)}
-* nodes between series switches, held only by leakage at the operating point; Newton stalled without them
-.nodeset v(xdut.xcore.xsoftstart.ramp_source)={vlow} v(xdut.xcore.xsoftstart.ramp_enabled)={vlow} v(xdut.xcore.xsoftstart.ramp)=0.85
-.nodeset v(xdut.xcore.xsoftstart.track_b)={vlow} v(xdut.xcore.xsoftstart.track)=0 v(xdut.xcore.xsoftstart.track_pull)={vlow}
-.nodeset v(xdut.xcore.xsoftstart.track_stack)=0 v(xdut.xcore.xsoftstart.track_foot)=1.2 v(xdut.xcore.xpass.sense_foot)={vlow}
-.nodeset v(xdut.xcore.xzero.sense)=0.65
 
 .control
 * where Newton, gmin stepping and source stepping all fail, ngspice's fallback simulates 400 us of

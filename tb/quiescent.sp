@@ -29,17 +29,6 @@ iload load_node 0 {iload}
 .nodeset v(xdut.xcore.ibias_ss)={vdd-0.85}
 .nodeset v(xdut.xcore.xamplifier.common_source)=0.9 v(xdut.xcore.xamplifier.mirror)={vdd-0.85}
 .nodeset v(vout)=1.2 v(xdut.fb)=0.5
-* the reference handed over to VREF after the ramp; the comparator's diode guess is needed, since
-* Newton stalled without it and the fallback left the regulator at its start
-.nodeset v(xdut.xcore.reference)=0.5 v(xdut.xcore.xsoftstart.select_reference)={vdd} v(xdut.xcore.xsoftstart.select_ss)=0
-.nodeset v(xdut.xcore.xsoftstart.below)=0 v(xdut.xcore.xsoftstart.compare_drain_ss)=0.65
-* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
-.nodeset v(xdut.xcore.xenable.vin_tap)={min(0.387*vdd,1.1)}
-* nodes between series switches, held only by leakage at the operating point; Newton stalled without them
-.nodeset v(xdut.xcore.xsoftstart.ramp_source)={vdd} v(xdut.xcore.xsoftstart.ramp_enabled)={vdd} v(xdut.xcore.xsoftstart.ramp)=0.85
-.nodeset v(xdut.xcore.xsoftstart.track_b)={vdd} v(xdut.xcore.xsoftstart.track)=0 v(xdut.xcore.xsoftstart.track_pull)={vdd}
-.nodeset v(xdut.xcore.xsoftstart.track_stack)=0 v(xdut.xcore.xsoftstart.track_foot)=1.2 v(xdut.xcore.xpass.sense_foot)={vdd}
-.nodeset v(xdut.xcore.xzero.sense)=0.65
 
 .control
 save v(vout) i(vsupply) i(vload_meter)

@@ -41,13 +41,7 @@ rload vout 0 {rload}
 .control
 set wr_singlescale
 set wr_vecnames
-* terminals of every lv device, for the largest voltage across one
-set lv_nodes = ( v(vref) v(xdut.fb) v(xdut.xcore.reference) v(xdut.xcore.ss)
-+ v(xdut.xcore.xamplifier.common_source) v(xdut.xcore.xamplifier.drain_fb) v(xdut.xcore.xamplifier.drain_ref) v(xdut.xcore.xamplifier.sink_mirror)
-+ v(xdut.xcore.xamplifier.sink_out) v(xdut.xcore.xbias.cascode_foot) v(xdut.xcore.xbias.cascode_gate) v(xdut.xcore.xenable.vref_threshold)
-+ v(xdut.xcore.xsoftstart.compare_source) v(xdut.xcore.xsoftstart.compare_drain_ss) v(xdut.xcore.xsoftstart.compare_output)
-+ v(xdut.xcore.xenable.vin_mirror) v(xdut.xcore.xenable.vin_tap) v(xdut.xcore.xenable.vin_common) v(xdut.xcore.xenable.vin_compare) )
-save v(vout) v(en) i(vsupply) $lv_nodes
+save v(vout) v(en) i(vsupply)
 
 * main: 20 mA
 tran 0.05u 300u 0 0.2u
@@ -55,7 +49,6 @@ let vout = v(vout)
 let iin = -i(vsupply)
 let en = v(en)
 wrdata startup_main.dat vout iin en
-wrdata devices_main.dat $lv_nodes
 
 * light load at both ends of the ESR range
 alterparam rload=12k
@@ -66,7 +59,6 @@ let vout = v(vout)
 let iin = -i(vsupply)
 let en = v(en)
 wrdata startup_light_esr_low.dat vout iin en
-wrdata devices_light_esr_low.dat $lv_nodes
 
 alterparam esr=1.0
 reset
@@ -75,7 +67,6 @@ let vout = v(vout)
 let iin = -i(vsupply)
 let en = v(en)
 wrdata startup_light_esr_high.dat vout iin en
-wrdata devices_light_esr_high.dat $lv_nodes
 
 * reference arrives 200 us after EN, 20 mA
 alterparam rload=60
@@ -88,7 +79,6 @@ let vout = v(vout)
 let iin = -i(vsupply)
 let en = v(en)
 wrdata startup_late_vref.dat vout iin en
-wrdata devices_late_vref.dat $lv_nodes
 
 * EN tied to a supply that ramps from zero at 2 mV/us, 0.1 mA
 alterparam rload=12k
@@ -105,6 +95,5 @@ let vout = v(vout)
 let iin = -i(vsupply)
 let en = v(en)
 wrdata startup_vin_ramp.dat vout iin en
-wrdata devices_vin_ramp.dat $lv_nodes
 .endc
 .end

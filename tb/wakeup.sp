@@ -1,6 +1,6 @@
 weitrak wake-up from EN, and run held low below the VIN-valid threshold
 .include $ROOT/spice/weitrak.spice
-.param supply={vdd} reference=0.5
+.param supply={vdd}
 
 vsupply supply 0 {supply}
 rsupply supply vin 0.05
@@ -8,7 +8,7 @@ rsupply supply vin 0.05
 * EN through its source resistance with a 1 us edge; the bias takes up to 12 us at 1.5 V and -40 C
 venable enable_source 0 pwl(0 0.4 2u 0.4 3u 1.1)
 renable enable_source en 1k
-vreference reference_source 0 {reference}
+vreference reference_source 0 0.5
 rreference reference_source vref 10k
 
 xdut vin vout 0 en vref weitrak
@@ -44,20 +44,5 @@ let run_share = v(xdut.xcore.run)/v(vin)
 meas tran run_peak max run_share
 let run_low_peak_pct = 100*run_peak
 echo "run_low_peak_pct = $&run_low_peak_pct"
-
-* wake-up at 1.5 V with the reference anywhere in the trim's range
-alterparam supply=1.5
-reset
-tran 0.02u 30u 0 0.1u
-let run_share = v(xdut.xcore.run)/v(vin)
-meas tran run_peak max run_share
-let start_run_peak_pct = 100*run_peak
-echo "start_run_peak_pct = $&start_run_peak_pct"
-if run_peak > 0.5
-  meas tran enable_time when v(en)=0.75 rise=1
-  meas tran run_time when run_share=0.5 rise=1
-  let start_wake_us = 1e6*(run_time - enable_time)
-  echo "start_wake_us = $&start_wake_us"
-end
 .endc
 .end

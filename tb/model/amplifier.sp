@@ -12,7 +12,7 @@ rreference reference_source vref 10k
 * wake-up cells and bias as in the regulator
 xenable vin en vref ready en_on en_off run run_b ibias_enable 0 weitrak_enable
 xbias vin en_on en_off ready ibias_amp ibias_ss ibias_enable 0 weitrak_bias
-xsoftstart vin ibias_ss en_on en_off run run_b pass_out vref limiting ss reference 0 weitrak_softstart
+xsoftstart vin ibias_ss en_on en_off run run_b pass_out ss 0 weitrak_softstart
 
 * fb from a 1.2 V source through the divider itself; vstep adds the transient's overdrive,
 * so that the wake-up latches keep the state of the operating point, which a fresh op at
@@ -20,12 +20,11 @@ xsoftstart vin ibias_ss en_on en_off run run_b pass_out vref limiting ss referen
 vdrive drive_base 0 dc 1.2 ac 0
 vstep drive drive_base pwl(0 0 10u 0 11u 0.6 60u 0.6 61u 0 110u 0 111u -0.6 160u -0.6)
 xdivider drive fb 0 weitrak_divider
-xamplifier vin reference fb ibias_amp en_on gate 0 weitrak_amplifier
+xamplifier vin vref ss fb ibias_amp en_on gate 0 weitrak_amplifier
 
 * next stage on the gate, the pass output held at 1.2 V
 xzero vin gate 0 weitrak_zero
 xpass vin gate run pass_out 0 weitrak_pass
-xlimit vin gate ibias_amp en_on en_off limiting 0 weitrak_limit
 vpass_out pass_out 0 1.2
 
 * gate held through an ammeter; rhold is opened to leave the gate free
@@ -38,17 +37,6 @@ vhold hold_source 0 dc {vdd-0.8} ac 0
 .nodeset v(xenable.vin_low)=0 v(xenable.vref_low)=0 v(xbias.ready_b)=0
 .nodeset v(ibias_enable)={vdd-0.85} v(ibias_amp)={vdd-0.9} v(ibias_ss)={vdd-0.85}
 .nodeset v(xamplifier.common_source)=0.9 v(xamplifier.mirror)={vdd-0.85}
-* the reference handed over to VREF after the ramp; the comparator's diode guess is needed, since
-* Newton stalled without it and the fallback left the regulator at its start
-.nodeset v(reference)=0.5 v(xsoftstart.select_reference)={vdd} v(xsoftstart.select_ss)=0
-.nodeset v(xsoftstart.below)=0 v(xsoftstart.compare_drain_ss)=0.65
-* VIN-valid's divider tap, clamped near 1.1 V at high VIN; Newton stalled without it
-.nodeset v(xenable.vin_tap)={min(0.387*vdd,1.1)}
-* nodes between series switches, held only by leakage at the operating point; Newton stalled without them
-.nodeset v(xsoftstart.ramp_source)={vdd} v(xsoftstart.ramp_enabled)={vdd} v(xsoftstart.ramp)=0.85
-.nodeset v(xsoftstart.track_b)={vdd} v(xsoftstart.track)=0 v(xsoftstart.track_pull)={vdd}
-.nodeset v(xsoftstart.track_stack)=0 v(xsoftstart.track_foot)=1.2 v(xpass.sense_foot)={vdd}
-.nodeset v(xzero.sense)=0.65
 
 .control
 save v(drive) v(fb) v(gate) v(vref) v(ss) v(run) i(vammeter) i(vpass_out) i(vdrive)

@@ -1,6 +1,6 @@
 # Weitrak
 
-Weitrak is a low-dropout linear regulator hard macro for the IHP SG13G2 process. It delivers 1.2 V at 0.1 to 20 mA from a 1.5 to 3.6 V supply into an off-chip 1 uF capacitor. A symmetrical current-mirror OTA drives a PMOS pass device, and the loop is compensated by a tracking zero whose resistor follows the load current. EN low cuts every current path. EN high starts a PTAT bias, waits until VIN and the 0.5 V reference are valid, and brings VOUT up along a soft-start ramp with bounded inrush and no overshoot. EN pulses of 300 ns or less and VIN dips to 1.35 V are ridden through, a restart picks VOUT up where it is, and an output current limit holds a short to 40 to 130 mA.
+Weitrak is a low-dropout linear regulator hard macro for the IHP SG13G2 process. It delivers 1.2 V at 0.1 to 20 mA from a 1.5 to 3.6 V supply into an off-chip 1 uF capacitor. A symmetrical current-mirror OTA drives a PMOS pass device, and the loop is compensated by a tracking zero whose resistor follows the load current. EN low cuts every current path. EN high starts a PTAT bias, waits until VIN and the 0.5 V reference are valid, and brings VOUT up along a soft-start ramp with bounded inrush and no overshoot.
 
 ```
              VIN ──────────┬────────────────────────┬──────────────────┐
@@ -8,14 +8,13 @@ Weitrak is a low-dropout linear regulator hard macro for the IHP SG13G2 process.
    EN ──► weitrak_enable ──┼─ en_on, run ──► weitrak_bias              │
    VREF ─►  (EN, VIN and   │                  │ PTAT currents          │
             VREF valid)    │                  ▼                        │
-   VREF ───────────────────┼─► weitrak_softstart ── reference ┐        │
-                           │   (ss, or VREF after the ramp)   ▼        │
-                           │                     weitrak_amplifier     │
+                           │      weitrak_softstart ── ss ──┐          │
+                           │                                ▼          │
+   VREF ───────────────────┼──────────────────► weitrak_amplifier     │
                            │                          │ gate           │
                            │           weitrak_zero ──┤                │
                            │           (Cc, Rf, Mz)   ▼                │
                            └──────────────────► weitrak_pass ◄─────────┘
-                                    weitrak_limit ◄───┤ (limiting ──► softstart)
                                                       │
                                              VOUT ────┴──► weitrak_divider ── fb ──► amplifier
 ```
@@ -34,13 +33,12 @@ Weitrak is a low-dropout linear regulator hard macro for the IHP SG13G2 process.
 
 | Cell | Source | Function |
 |---|---|---|
-| weitrak_enable | cells/weitrak_enable.sch | EN detector with a glitch filter on its falling path, VIN-valid comparator with hysteresis, VREF-valid comparator, run gating |
-| weitrak_bias | cells/weitrak_bias.sch | Weak-inversion PTAT bias over rppd with its start-up injector, ready detector and the soft-start's degenerated sink |
-| weitrak_softstart | cells/weitrak_softstart.sch | Ramp current into cap_cmim, start filter, clamp, discharge while EN is low, output tracking while run is low or the limit acts, and the comparator that hands the amplifier's reference from ss to VREF |
-| weitrak_amplifier | cells/weitrak_amplifier.sch | Current-mirror OTA with lv input pair, one reference device on the selected reference |
+| weitrak_enable | cells/weitrak_enable.sch | EN detector, VIN-valid and VREF-valid comparators, run gating |
+| weitrak_bias | cells/weitrak_bias.sch | Weak-inversion PTAT bias over rppd with its start-up injector, ready detector and a cascoded soft-start sink |
+| weitrak_softstart | cells/weitrak_softstart.sch | Ramp current into cap_cmim, start filter, clamp, discharge while EN is low and output tracking while run is low |
+| weitrak_amplifier | cells/weitrak_amplifier.sch | Current-mirror OTA with lv input pair and soft-start input |
 | weitrak_zero | cells/weitrak_zero.sch | Cc with Rf across Mz, Mz biased from a copy of the pass gate |
-| weitrak_pass | cells/weitrak_pass.sch | hv PMOS pass device, 4000/0.5 um, its run-gated pull-up and a turn-on boost of the gate for 1 us after run rises |
-| weitrak_limit | cells/weitrak_limit.sch | Output current limit: a 1/1000 sense of the pass current against the amplifier's bias, pulling the pass gate toward VIN, and the limiting flag |
+| weitrak_pass | cells/weitrak_pass.sch | hv PMOS pass device, 4000/0.5 um, and its run-gated pull-up |
 | weitrak_divider | cells/weitrak_divider.sch | rppd divider, 1.2 V to 0.5 V |
 | weitrak | spice/weitrak.spice | Top cell (hand-written SPICE) |
 
