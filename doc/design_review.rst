@@ -180,3 +180,98 @@ Tracking switches at the run edge
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 An earlier scratch run of the enable bench showed the nodes of the soft-start's replica divider below ground at the run edge. A scratch copy of the wakeup deck at typical, -40 C and 85 C, which saved these nodes through the wake-up (not kept in the project), gives the cause and the size. As run rises, track falls by VIN and track_b rises by VIN, and the charge that the falling gates of Ntrack_output, Ntrack_ramp and Ntrack_ss push into the divider outweighs that of the rising gate of Ptrack_output. track_tap goes to -0.165 V (85 C) and -0.180 V (-40 C) and track_top to -0.147 V and -0.157 V, below -50 mV for 0.37 to 0.50 ns and below -10 mV for 2.3 to 2.6 ns, while the divider returns them to ground. track rings 29 to 42 mV above VIN for 0.15 to 0.20 ns. The only junctions on these nodes are the n+ sources and drains of the three NMOS switches, which stay far from conduction at 0.18 V. ss moves by 0.81 mV at most and the ramp by 0.31 mV, so the start of the ramp is not disturbed. No change is made.
+
+Review of the signed-off design
+-------------------------------
+
+The design that first signed off was read cell by cell, bench by bench, layout by layout and model line by line, and run on cases that no row then ran: mismatch on the start-up, EN glitches, VIN and VREF dips, a shorted output, the kit's antenna deck on the drawn cells and the model at the other supply. The plan's next stage (current limit, restart, trim) was reviewed once more by reading and hand calculation. The table gives each finding in the project's words with the row, test or run that covers it in this revision of the project. A first cut of the circuit repairs marked open is in the project's history (the commits from d6735ae to 30ad132); it was run bench by bench but not yet through a whole signoff run, so this revision does not contain it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Start-up at slow_cold, 1.5 V, 20 mA over mismatch: 130 to 171 us in 10 samples against 150 us, from a ramp current spread by small weak-inversion mirrors.
+     - serious
+     - Open. The first cut (a degenerated copy of the core's wide leg through a strong-inversion mirror) took 124.5 to 141.2 us over 30 samples into a 20 mA current sink.
+     - open
+   * - S2
+     - A 300 ns EN low drops VOUT to 0.94 V at 20 mA; a restart under load falls 95 mV after run rises.
+     - serious
+     - Open. The first cut adds an RC on the EN detector's falling path, a reference hand-over from ss to VREF by a comparator, tracking of fb while run is low and a turn-on boost of the pass gate.
+     - open
+   * - S3
+     - VIN-valid trips at 1.333 to 1.380 V with 21 mV of hysteresis, so a 120 mV dip at 1.5 V restarts the regulator.
+     - serious
+     - Open. The first cut rises near 1.42 V and falls near 1.28 V.
+     - open
+   * - S4
+     - VOUT held at 0 V at 3.6 V draws 0.83 A.
+     - serious
+     - Open. The first cut, weitrak_limit, holds a short to 42 to 107 mA.
+     - open
+   * - S5
+     - The kit's antenna deck fails weitrak_zero, Msense's gate on the Cc plate.
+     - serious
+     - Open, with the repair of the drawn cells.
+     - open
+   * - S6, S7
+     - The model fitted at each corner's own supply misses the undershoot by 16.6 to 18.5 % at 1.5 V, and it has no wake-up, VIN-valid, ground current or noise.
+     - serious, moderate
+     - Open, with the model's own work.
+     - open
+   * - S8
+     - The phase-margin points missed the worst case, 58.1 deg at 3 mA and 1.5 V.
+     - moderate
+     - The locked limits now name 0.1, 1, 3, 10 and 20 mA at 1.5 V and 3.6 V.
+     - phase_margin, with stability_operating_point, stability_hold and the chain rows at the same points
+   * - S9
+     - make failed on a clean clone, since the typical target simulated drawn cells whose GDS only make test built.
+     - serious
+     - The typical target builds the GDS first.
+     - make on a clean clone
+   * - S10
+     - Operating points reached through ngspice's transient fallback went unnoticed, and the .ac benches had no drift check.
+     - moderate
+     - A 100 us hold transient before each .ac, and every deck bench prints fallback_ops, the count of operating points the fallback made.
+     - stability_hold, psrr_hold, quiescent_hold, the printed fallback_ops
+   * - S11
+     - At ff, -40 C, 3.6 V with slow passives the bias injector stayed on, its follower 0.57 V above nbias.
+     - moderate
+     - Four core units in the injector's limiter (eight slowed the bias start past 20 us); the crossing fast_cold_slow_passives added to make crossings.
+     - start_injector_off, start_injector_off_mismatch
+   * - S12
+     - Rz moves 15.4 % from VIN 1.5 V to 3.6 V at 1 mA, from the sense mirror's sink following VIN.
+     - moderate
+     - Open. A 40/4 um mirror gave 3.1 % in the first cut, but its effect on line_zero_reference was not yet run.
+     - open
+   * - S13
+     - Drawn cells without rings or cross-coupled pair, single cuts, and an LU.b measure that grows an octagon.
+     - moderate
+     - Open, with the repair of the drawn cells.
+     - open
+   * - S14
+     - Inrush judged with a 60 ohm load only; a 20 mA sink gives more (32.0 mA against 26.8 mA at slow_cold).
+     - minor
+     - Open, with S1.
+     - open
+   * - S15
+     - After a 20 to 0.1 mA step VOUT stays 10 mV high for 150 us.
+     - minor
+     - Open, with the load-transient accelerator.
+     - open
+   * - S16
+     - The kit's PCell library writes one fixed file in the temporary folder, so two GDS builds at once can collide.
+     - minor
+     - Each GDS build runs with its own TMPDIR.
+     - the Makefile's GDS rule
+   * - N2 to N5
+     - Restart with two reference devices in weak inversion (53 to 82 mV low), limit spread of a PTAT reference, hard start when a short is removed, inrush of a faster ramp.
+     - serious
+     - Open, with S1 to S4.
+     - open
