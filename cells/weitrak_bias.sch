@@ -115,12 +115,12 @@ C {lab_pin.sym} 1720 -580 0 1 {name=l60 lab=VIN}
 C {lab_pin.sym} 1720 -550 0 1 {name=l61 lab=VIN}
 C {lab_pin.sym} 1720 -520 0 1 {name=l62 lab=start_drive}
 T {long, well under the limiter's current at every corner. On whenever EN is high, because switching it as ready rose kicked start_drive above VIN.} 1740 -600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -400 0 0 {name=Nstart_limit l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=18.2p ad=15.2p ps=103.6u pd=83.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -400 0 0 {name=Nstart_limit l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=10.6p ad=7.6p ps=62.12u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1720 -520 1720 -430 {lab=start_drive}
 C {lab_pin.sym} 1680 -400 0 0 {name=l123 lab=nbias}
 C {lab_pin.sym} 1720 -400 0 1 {name=l124 lab=GND}
 C {lab_pin.sym} 1720 -370 0 1 {name=l125 lab=GND}
-T {eight core units: outsinks the injector once the core runs, also at ff, -40 C and 3.6 V} 1740 -350 0 0 0.15 0.15 {}
+T {two core units, takes the injector's current once the core runs} 1740 -350 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1850 -550 0 0 {name=Cwire_start_drive model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1850 -580 0 0 {name=l230 lab=start_drive}
 C {lab_pin.sym} 1850 -520 0 0 {name=l231 lab=GND}

@@ -243,8 +243,8 @@ The design that first signed off was read cell by cell, bench by bench, layout b
    * - S11
      - At ff, -40 C, 3.6 V with slow passives the bias injector stayed on, its follower 0.57 V above nbias.
      - moderate
-     - Four core units in the injector's limiter (eight slowed the bias start past 20 us); the crossing fast_cold_slow_passives added to make crossings.
-     - start_injector_off, start_injector_off_mismatch
+     - Open. Four core units in the injector's limiter hold the follower off at that crossing, but stopped the line-step operating point at slow_cold (doc/failures.rst). The crossing fast_cold_slow_passives is added to make crossings, and the bias bench prints start_margin_v.
+     - open
    * - S12
      - Rz moves 15.4 % from VIN 1.5 V to 3.6 V at 1 mA, from the sense mirror's sink following VIN.
      - moderate

@@ -344,4 +344,4 @@ Two changes followed. The pass device's fit now also takes two sweeps of VIN fro
 Start-up limiter that slowed the bias start
 -------------------------------------------
 
-At ff, -40 C and 3.6 V with slow passives the bias start-up injector stayed on after the core had settled. Its source, a 0.5/100 um hv PMOS with VIN across it, carried more than the two core units of its limiter, so start_drive stood at 1.12 V, 0.57 V above nbias (signoff sim of crossings/weitrak_crossings.toml bias at fast_cold_slow_passives). Eight core units in the limiter held the follower off there, but at slow_cold and 1.5 V, where the injector carries least, they took its current while the core was still small, and bias_startup grew from 11.8 us to 26.3 us against 20 us (signoff sim bias, slow_cold). Fix: four core units. The follower's gate then sits 0.42 V or more below its source at every corner and crossing, and bias_startup is 16.6 us at slow_cold (the same runs).
+At ff, -40 C and 3.6 V with slow passives the bias start-up injector stays on after the core has settled. Its source, a 0.5/100 um hv PMOS with VIN across it, carries more than the two core units of its limiter, so start_drive stands at 1.12 V, 0.57 V above nbias (signoff sim of crossings/weitrak_crossings.toml bias at fast_cold_slow_passives, a crossing that make crossings now runs). Eight core units in the limiter held the follower off there, but at slow_cold and 1.5 V, where the injector carries least, they took its current while the core was still small, and bias_startup grew from 11.8 us to 26.3 us against 20 us (signoff sim bias, slow_cold). Four core units kept the follower 0.42 V or more below its source at every corner and crossing with bias_startup at 16.6 us, but in the whole signoff run the line-step bench at slow_cold and 20 mA and the model bench's line deck at slow_cold then failed their operating points with a time step too small in the transient fallback (clean-clone CI run of 680221e). The limiter is back at two units, and the finding stays open. The bias bench prints start_margin_v, nbias less start_drive, so the crossing run shows it.
