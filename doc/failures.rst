@@ -44,7 +44,7 @@ With those nodesets, signoff sim regulation at slow_cold still failed every -40 
 - The pass gate guess VIN - 0.75 V was 0.4 V high at 20 mA. It now follows the load, VIN - 0.75 V - 18 ohm x iload, from the pass gate voltages at 0.1 and 20 mA (0.81 V and 0.37 V at 1.5 V, slow_cold, -40 C).
 - In power-down, stacked off devices and idle diodes are held only by femtoamperes of leakage at -40 C, and the matrix went singular. The simulator option rshunt=1e15 (1 fA per volt from every node) keeps it solvable and adds at most a few fA to any current that a bench reads.
 
-After the change every regulation run at the three corners converges directly, with at most 0.006 mV of drift in the hold check (signoff sim regulation at typical, slow_cold and fast_hot), and so does the bias bench at all three. No run log of the whole signoff run shows gmin stepping, source stepping or a transient operating point.
+After the change every regulation run at the three corners converges directly, with at most 0.006 mV of drift in the hold check (signoff sim regulation at typical, slow_cold and fast_hot), and so does the bias bench at all three. No run log of the whole signoff run then showed gmin stepping, source stepping or a transient operating point. That did not last: later runs reach some operating points through the fallback, and every bench now prints their count as fallback_ops (README, Results).
 
 Stability operating point at 1.5 V and 33 mA
 --------------------------------------------

@@ -95,6 +95,19 @@ The project's own rows guard the repairs of the design review, the wake-up seque
 | pass_gate_capacitance, largest over 0.1 to 20 mA | at most 11 pF | 7.96 pF | slow_cold |
 | regulation_hold, stability, load-step and line-step operating points | 1.176 to 1.224 V, at most 2 mV of drift | 1.1992 to 1.2009 V, 0.011 mV | fast_hot |
 
+The locked limits now ask for the phase margin at 0.1, 1, 3, 10 and 20 mA at both 1.5 V and 3.6 V, and three rows hold the operating points of the small-signal and quiescent benches. Their figures come from the clean-clone CI run of d794f86 (SIGNOFF PASS on every configuration, 1142 s, 121.8 CPU minutes), on the same circuits as the run above:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| phase_margin, 60 points | at least 45 deg | 57.1 deg | fast_hot, 3 mA, 1.5 V, 0.1 ohm |
+| stability_hold, 100 us from the loop-gain operating point | at most 2 mV | 0.005 mV | typical, 20 mA, 3.6 V, 1 ohm |
+| psrr_hold | at most 2 mV | 0.003 mV | slow_cold |
+| quiescent_hold | at most 2 mV | 0.005 mV | typical |
+| stability_operating_point, 60 points | 1.176 to 1.224 V | 1.1995 to 1.2009 V | fast_hot |
+| chain_sink_headroom and chain_gate_limit, 60 points | at least 0.15 V, at most 3.3 V | 0.385 V, 1.144 V | slow_cold |
+
+Every deck bench prints fallback_ops, the number of operating points that ngspice reached only through its transient fallback. In the same run they were: bias 2 of 66 runs, enable 3 of 36, regulation 8 of 84, restart 1 of 6, stability 5 of 66, startup 3 of 9 and wakeup 3 of 6, and none in the amplifier, line-step, load-step, model, PSRR, quiescent, shutdown and tracking benches. The bias, enable, start-up and wake-up benches start from the shut-down state, which the fallback's short transient keeps. The benches that start from regulation hold their result with the hold rows above and regulation_hold.
+
 The ground current is judged at the typical corner only, as the specification states it. At fast_hot, where the PTAT bias is highest, the quiescent bench gives 122.1 uA (signoff sim quiescent, fast_hot).
 
 What is not met stands in signoff/pending, which CI prints: the ramp clamp at one crossing corner (0.9107 V against 0.9 V at slow_devices_fast_passives, 85 C and 3.6 V), which no configuration in signoff/ runs. The crossings are recorded in doc/crossings.rst.
