@@ -2,16 +2,11 @@ import argparse
 import os
 import sys
 
-from . import MeasureError, devices, fallback, linestep, loadstep, report, stability, startup, tracking
+from . import MeasureError, fallback, linestep, loadstep, report, stability, startup, tracking
 
 
 def parse_arguments(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m weitrak_measure")
-    parser.add_argument(
-        "--devices",
-        action="store_true",
-        help="also the largest voltage across any lv device and the lv input pair, from devices_*.dat",
-    )
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser(
         "stability",
@@ -52,8 +47,6 @@ def run(arguments):
     else:
         results = {}
     results.update(fallback.count(os.path.join(folder, "run.log")))
-    if arguments.devices:
-        results.update(devices.measure(folder))
     return results
 
 
