@@ -98,13 +98,17 @@ The EN levels hold at any VIN in the range. The benches drive EN through 1 kohm,
 Characteristics
 ---------------
 
-The tables below give every row of the sign-off with the least and greatest value over its corners, its load, supply, ESR and temperature points and its mismatch samples. The typical column holds the value at the typical corner, or the range there where the row has several points. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss with slow resistors and capacitors, -40 C, 1.5 V) and fast_hot (ff with fast resistors and capacitors, 85 C, 3.6 V), and a row that names its own VIN, temperature or load points runs every one of them at each corner.
+The tables below give every row of the sign-off with the least and greatest value over its corners, its load, supply, ESR and temperature points and, where the row has them, its mismatch samples. A row without mismatch samples holds for nominal devices. The typical column holds the value at the typical corner, or the range there where the row has several points. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss with slow resistors and capacitors, -40 C, 1.5 V) and fast_hot (ff with fast resistors and capacitors, 85 C, 3.6 V), and a row that names its own VIN, temperature or load points runs every one of them at each corner.
 
 The source column names the netlist that the row's bench simulated. weitrak_amplifier and weitrak_zero are simulated from their extracted layout (capacitance only) in every bench that contains them, and the other five cells from their schematics with junction areas and estimated wire loads. signoff's own table and values.csv label every row as schematic, so the source is read from the cells that each run deck instantiates and the netlists that its run folder received.
 
 The row model_agreement compares the behavioural model with the transistors (see Behavioural model below), and its source is both.
 
 .. include:: datasheet_figures.rst
+
+startup_time holds for nominal devices. Over mismatch at slow_cold, 1.5 V and 20 mA it fails, with 130 to 171 us in 10 samples against 150 us. The figure comes from transistor runs made for the design review on the circuits of a93ae6d, which this revision keeps unchanged, and is given there under S1. Their record does not say whether the two drawn cells were simulated from their schematics or their extraction. The ramp current comes from small weak-inversion mirrors and spreads with mismatch. No configuration in signoff/ runs the start-up over mismatch, and the miss stands in signoff/pending.
+
+The start-up, late-reference and restart rows use a resistive load (60 ohm at 20 mA, 12 kohm at 0.1 mA). A 20 mA current sink draws more inrush (32.0 mA against 26.8 mA with 60 ohm at slow_cold, from the same design review runs, given there under S14).
 
 Plots
 -----
@@ -134,7 +138,7 @@ Start-up
 
    EN rising at 10 us, 20 mA resistive load, ESR 0.1 ohm, each corner at its own VIN (signoff run, startup bench, main case).
 
-The input current contains the load current, which grows with VOUT because the load is resistive, and the charge of the output capacitor along the soft-start ramp. At slow_cold the ramp starts later and rises more slowly, and this case gives the worst figure of the startup_time row.
+The input current contains the load current, which grows with VOUT because the load is resistive, and the charge of the output capacitor along the soft-start ramp. At slow_cold the ramp starts later and rises more slowly, and this case gives the worst figure of the startup_time row with nominal devices.
 
 Loop gain
 ~~~~~~~~~

@@ -199,7 +199,7 @@ The design that first signed off was read cell by cell, bench by bench, layout b
      - Start-up at slow_cold, 1.5 V, 20 mA over mismatch: 130 to 171 us in 10 samples against 150 us, from a ramp current spread by small weak-inversion mirrors.
      - serious
      - Open. The first cut (a degenerated copy of the core's wide leg through a strong-inversion mirror) took 124.5 to 141.2 us over 30 samples into a 20 mA current sink.
-     - open
+     - open, in signoff/pending
    * - S2
      - A 300 ns EN low drops VOUT to 0.94 V at 20 mA; a restart under load falls 95 mV after run rises.
      - serious
@@ -270,6 +270,11 @@ The design that first signed off was read cell by cell, bench by bench, layout b
      - minor
      - Each GDS build runs with its own TMPDIR.
      - the Makefile's GDS rule
+   * - S17
+     - README and datasheet gave 146.4 us as the greatest start-up time, not saying that it holds for nominal devices only, and named no load for the inrush rows.
+     - moderate
+     - Notes below the rows tables give S1 and S14.
+     - README and datasheet
    * - N2 to N5
      - Restart with two reference devices in weak inversion (53 to 82 mV low), limit spread of a PTAT reference, hard start when a short is removed, inrush of a faster ramp.
      - serious

@@ -46,7 +46,7 @@ The leaf cells are drawn by hand in xschem. Netlists are built from the schemati
 
 ## Results
 
-Every figure below comes from the signoff run in `.ci/run` on a clean clone of commit a93ae6d (`signoff run signoff/weitrak.toml`, signoff 1.6c). Each row is simulated on the transistors in ngspice with the kit's corner models, weitrak_amplifier and weitrak_zero as their extracted layout (parasitic capacitance) and the other five cells as their schematic netlists, with three exceptions: model_agreement compares the behavioural model with those transistors, and pass_headroom and pass_gate_capacitance read the schematic of weitrak_pass in the model bench. [doc/datasheet.rst](doc/datasheet.rst) gives every row with its least, typical and greatest value and its source. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss, res and cap wcs, -40 C) and fast_hot (ff, res and cap bcs, 85 C), each with the VIN, load, ESR and temperature points that its row lists. The run ends in SIGNOFF PASS, and the CI run took 1197 s.
+Every figure in the tables below comes from the signoff run in `.ci/run` on a clean clone of commit a93ae6d (`signoff run signoff/weitrak.toml`, signoff 1.6c). Each row is simulated on the transistors in ngspice with the kit's corner models, weitrak_amplifier and weitrak_zero as their extracted layout (parasitic capacitance) and the other five cells as their schematic netlists, with three exceptions: model_agreement compares the behavioural model with those transistors, and pass_headroom and pass_gate_capacitance read the schematic of weitrak_pass in the model bench. [doc/datasheet.rst](doc/datasheet.rst) gives every row with its least, typical and greatest value and its source. The corners are typical (tt, 25 C, 3.3 V), slow_cold (ss, res and cap wcs, -40 C) and fast_hot (ff, res and cap bcs, 85 C), each with the VIN, load, ESR and temperature points that its row lists. The run ends in SIGNOFF PASS, and the CI run took 1197 s.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -57,14 +57,18 @@ Every figure below comes from the signoff run in `.ci/run` on a clean clone of c
 | phase_margin | at least 45 deg | 58.7 deg | typical, 1 mA, 0.1 ohm |
 | load_undershoot, 1 to 20 mA | at most 80 mV | 21.8 mV | slow_cold, 1.5 V, 0.1 ohm |
 | load_overshoot, 20 to 1 mA | at most 80 mV | 23.7 mV | slow_cold, 1.5 V, 0.1 ohm |
-| startup_time, to 2 %, 20 mA | at most 150 us | 146.4 us | slow_cold, 1.5 V |
-| startup_inrush | at most 60 mA | 40.0 mA | fast_hot, 3.6 V |
+| startup_time, to 2 %, 20 mA, nominal devices (fails over mismatch, below) | at most 150 us | 146.4 us | slow_cold, 1.5 V |
+| startup_inrush, 60 ohm load | at most 60 mA | 40.0 mA | fast_hot, 3.6 V |
 | startup_overshoot, every start-up case | at most 1.23 V | 1.2021 V | slow_cold, 1.5 V |
 | bias_startup | at most 20 us | 11.8 us | slow_cold, 1.5 V |
 | shutdown_current, EN at 0.4 V | at most 2 uA | 0.100 uA | fast_hot, 85 C, 3.6 V |
 | ground_current, 0.1 mA | at most 100 uA | 86.0 uA | typical |
 | psrr_10k, 10 mA | at least 40 dB | 54.4 dB | slow_cold |
 | model_agreement, model against transistors, undershoot of the 1 to 20 mA step | at most 15 % | 3.77 % | fast_hot, 0.1 ohm |
+
+startup_time holds for nominal devices. Over mismatch at slow_cold, 1.5 V and 20 mA it fails, with 130 to 171 us in 10 samples against 150 us. The figure comes from transistor runs made for the design review on the circuits of a93ae6d, which this revision keeps unchanged, and is given there under S1. Their record does not say whether the two drawn cells were simulated from their schematics or their extraction. The ramp current comes from small weak-inversion mirrors and spreads with mismatch. No configuration in signoff/ runs the start-up over mismatch, so the miss stands in signoff/pending.
+
+The start-up, late-reference and restart rows use a resistive load (60 ohm at 20 mA, 12 kohm at 0.1 mA). A 20 mA current sink draws more inrush (32.0 mA against 26.8 mA with 60 ohm at slow_cold, from the same design review runs, given there under S14).
 
 The project's own rows guard the repairs of the design review, the wake-up sequence and the benches themselves. Their worst figures in the same run:
 
@@ -88,7 +92,7 @@ The project's own rows guard the repairs of the design review, the wake-up seque
 | supply_valid_threshold, and 30 mismatch samples | 1.3 to 1.5 V | 1.333 to 1.380 V | typical |
 | reference_valid_threshold, and 30 mismatch samples | 0.2 to 0.5 V | 0.259 to 0.361 V | fast_hot, 85 C |
 | shutdown_current_low_supply, EN 0.4 V, VIN 1.5 V | at most 2 uA | 0.051 uA | fast_hot, 85 C |
-| restart_inrush, EN low for 1 to 100 us | at most 60 mA | 45.9 mA | fast_hot, 1.5 V |
+| restart_inrush, EN low for 1 to 100 us, 60 ohm and 12 kohm loads | at most 60 mA | 45.9 mA | fast_hot, 1.5 V |
 | restart_overshoot and restart_recovery | at most 1.23 V, at least 1.176 V | 1.2009 V, 1.1986 V | fast_hot 3.6 V, slow_cold 1.5 V |
 | enable_off_delay, EN falling to run low | at most 5 us | 0.889 us | fast_hot, 3.6 V |
 | pass_headroom, source-drain voltage for 33 mA with the gate at ground | at most 300 mV | 125.9 mV | slow_cold, 1.5 V |
@@ -110,7 +114,7 @@ Every deck bench prints fallback_ops, the number of operating points that ngspic
 
 The ground current is judged at the typical corner only, as the specification states it. At fast_hot, where the PTAT bias is highest, the quiescent bench gives 122.1 uA (signoff sim quiescent, fast_hot).
 
-What is not met stands in signoff/pending, which CI prints: the ramp clamp at one crossing corner (0.9107 V against 0.9 V at slow_devices_fast_passives, 85 C and 3.6 V), which no configuration in signoff/ runs. The crossings are recorded in doc/crossings.rst.
+What is not met stands in signoff/pending, which CI prints: startup_time over mismatch (above), and the ramp clamp at one crossing corner (0.9107 V against 0.9 V at slow_devices_fast_passives, 85 C and 3.6 V). No configuration in signoff/ runs either case. The crossings are recorded in doc/crossings.rst.
 
 ## Layout
 
