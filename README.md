@@ -114,7 +114,7 @@ Every deck bench prints fallback_ops, the number of operating points that ngspic
 
 The ground current is judged at the typical corner only, as the specification states it. At fast_hot, where the PTAT bias is highest, the quiescent bench gives 122.1 uA (signoff sim quiescent, fast_hot).
 
-What is not met stands in signoff/pending, which CI prints: startup_time over mismatch (above), and the ramp clamp at one crossing corner (0.9107 V against 0.9 V at slow_devices_fast_passives, 85 C and 3.6 V). No configuration in signoff/ runs either case. The crossings are recorded in doc/crossings.rst.
+What is not met or not built stands in signoff/pending, which CI prints: startup_time over mismatch (above), the ramp clamp at one crossing corner (0.9107 V against 0.9 V at slow_devices_fast_passives, 85 C and 3.6 V), the kit's antenna deck on weitrak_zero (design review, S5), the load-transient accelerator and the divider trim. No configuration in signoff/ runs the first three cases. The crossings are recorded in doc/crossings.rst.
 
 ## Layout
 
